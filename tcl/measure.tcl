@@ -1,0 +1,317 @@
+namespace eval measure {
+    variable decimal {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+}
+
+# INPUT CHECKS
+
+proc measure::number {text what} {
+    return [numbers [list $text] $what]
+}
+
+# Plain decimals only, because Tcl also reads hex, nan and inf as numbers.
+proc measure::numbers {values what {least 1}} {
+    variable decimal
+    if {[llength $values] < $least} {
+        error "$what needs at least $least values, got [llength $values]"
+    }
+    return [lmap value $values {
+        if {![regexp $decimal $value] || !(abs($value) < Inf)} {
+            error "$what is not a finite number: \"$value\""
+        }
+        expr {double($value)}
+    }]
+}
+
+proc measure::same_length {first second what} {
+    if {[llength $first] != [llength $second]} {
+        error "$what: lists differ in length ([llength $first] and [llength $second])"
+    }
+}
+
+proc measure::increasing {values what} {
+    foreach earlier [lrange $values 0 end-1] later [lrange $values 1 end] {
+        if {$later <= $earlier} {
+            error "$what does not increase ($earlier then $later)"
+        }
+    }
+}
+
+proc measure::mean {values} {
+    set values [numbers $values mean]
+    return [expr {[tcl::mathop::+ {*}$values] / [llength $values]}]
+}
+
+proc measure::interpolate {x0 y0 x1 y1 x} {
+    return [expr {$y0 + ($y1 - $y0) * ($x - $x0) / ($x1 - $x0)}]
+}
+
+# WRDATA FILES
+
+proc measure::read_columns {file ncols} {
+    if {![string is integer -strict $ncols] || $ncols < 1} {
+        error "column count must be a positive integer, got \"$ncols\""
+    }
+    if {[catch {open $file r} channel]} {
+        error "cannot read wrdata file: $channel"
+    }
+    set text [read $channel]
+    close $channel
+
+    set rows {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] == 0} continue
+        if {[llength $fields] != $ncols} {
+            error "$file line $number: expected $ncols columns, found [llength $fields]"
+        }
+        set row [numbers $fields "$file line $number"]
+        if {[llength $rows] && [lindex $row 0] <= [lindex $rows end 0]} {
+            error "$file line $number: scale [lindex $row 0] does not increase"
+        }
+        lappend rows $row
+    }
+    if {[llength $rows] == 0} {
+        error "$file holds no data"
+    }
+
+    set columns {}
+    for {set column 0} {$column < $ncols} {incr column} {
+        lappend columns [lmap row $rows {lindex $row $column}]
+    }
+    return $columns
+}
+
+# The ngspice default layout repeats the scale before every vector (pairs).
+# With wr_singlescale set, one scale column comes first (single).
+proc measure::read_vectors {file count {layout pairs}} {
+    if {![string is integer -strict $count] || $count < 1} {
+        error "vector count must be a positive integer, got \"$count\""
+    }
+    if {$layout eq "single"} {
+        return [read_columns $file [expr {$count + 1}]]
+    }
+    if {$layout ne "pairs"} {
+        error "unknown wrdata layout \"$layout\", expected pairs or single"
+    }
+
+    set columns [read_columns $file [expr {2 * $count}]]
+    set scale [lindex $columns 0]
+    set result [list $scale]
+    foreach {other values} $columns {
+        if {$other ne $scale} {
+            error "$file: scale columns differ between vectors"
+        }
+        lappend result $values
+    }
+    return $result
+}
+
+# EDGES AND PERIODS
+
+proc measure::crossings {times values level direction} {
+    same_length $times $values crossings
+    set times [numbers $times "crossings time" 2]
+    set values [numbers $values "crossings value" 2]
+    increasing $times "crossings time"
+    set level [number $level "crossings level"]
+    if {$direction ni {rise fall both}} {
+        error "direction must be rise, fall or both, got \"$direction\""
+    }
+
+    set result {}
+    set last_time {}
+    foreach time $times value $values {
+        set above [expr {$value >= $level}]
+        if {$last_time ne {} && $above != $last_above} {
+            set wanted [expr {$above ? "rise" : "fall"}]
+            if {$direction in [list both $wanted]} {
+                lappend result [interpolate $last_value $last_time $value $time $level]
+            }
+        }
+        lassign [list $time $value $above] last_time last_value last_above
+    }
+    return $result
+}
+
+proc measure::periods {edges} {
+    set edges [numbers $edges edges 2]
+    increasing $edges edges
+    return [lmap earlier [lrange $edges 0 end-1] later [lrange $edges 1 end] {
+        expr {$later - $earlier}
+    }]
+}
+
+proc measure::mean_frequency {edges {skip 0}} {
+    if {![string is integer -strict $skip] || $skip < 0} {
+        error "skip must be a non-negative integer, got \"$skip\""
+    }
+    set used [lrange $edges $skip end]
+    if {[llength $used] < 2} {
+        error "mean_frequency needs 2 edges after skipping $skip, got [llength $used]"
+    }
+    set periods [periods $used]
+    return [expr {[llength $periods] / ([lindex $used end] - [lindex $used 0])}]
+}
+
+# The final period is the mean of the last $tail periods. The answer counts
+# edges after enable up to the start of the first period of the run that
+# stays in tolerance, so a clock that is right at once gives 1.
+proc measure::settle_cycles {edges t_enable tolerance_frac {tail 8}} {
+    set t_enable [number $t_enable "enable time"]
+    set tolerance_frac [number $tolerance_frac tolerance]
+    if {$tolerance_frac <= 0} {
+        error "tolerance must be positive, got $tolerance_frac"
+    }
+    if {![string is integer -strict $tail] || $tail < 4} {
+        error "tail must be an integer of at least 4, got \"$tail\""
+    }
+
+    set after [lmap edge [numbers $edges edges] {
+        if {$edge <= $t_enable} continue
+        set edge
+    }]
+    set count [expr {max([llength $after] - 1, 0)}]
+    if {$count < $tail + 1} {
+        error "record too short: $count periods after enable, need [expr {$tail + 1}]"
+    }
+    set periods [periods $after]
+    set final [mean [lrange $periods end-[expr {$tail - 1}] end]]
+
+    set first $count
+    while {$first > 0} {
+        set period [lindex $periods [expr {$first - 1}]]
+        if {abs($period - $final) > $tolerance_frac * $final} break
+        incr first -1
+    }
+    if {$first > $count - $tail} {
+        error "never settles: period still outside [expr {$tolerance_frac * 100}]% in the last $tail periods"
+    }
+    return [expr {$first + 1}]
+}
+
+# AVERAGES
+
+proc measure::mean_over {times values t0 t1} {
+    same_length $times $values mean_over
+    set times [numbers $times "mean_over time" 2]
+    set values [numbers $values "mean_over value" 2]
+    increasing $times "mean_over time"
+    set t0 [number $t0 "mean_over start"]
+    set t1 [number $t1 "mean_over end"]
+    if {!($t0 < $t1) || $t0 < [lindex $times 0] || $t1 > [lindex $times end]} {
+        error "mean_over window $t0 to $t1 is empty or outside the record"
+    }
+
+    set area 0.0
+    foreach ta [lrange $times 0 end-1] tb [lrange $times 1 end] \
+            va [lrange $values 0 end-1] vb [lrange $values 1 end] {
+        set low [expr {max($ta, $t0)}]
+        set high [expr {min($tb, $t1)}]
+        if {$high <= $low} continue
+        set vlow [interpolate $ta $va $tb $vb $low]
+        set vhigh [interpolate $ta $va $tb $vb $high]
+        set area [expr {$area + ($high - $low) * ($vlow + $vhigh) / 2}]
+    }
+    return [expr {$area / ($t1 - $t0)}]
+}
+
+# NOISE
+
+proc measure::psd_point {interpolation fa pa fb pb f} {
+    if {$interpolation eq "linear"} {
+        return [interpolate $fa $pa $fb $pb $f]
+    }
+    set slope [expr {log($pb / $pa) / log($fb / $fa)}]
+    return [expr {$pa * ($f / $fa) ** $slope}]
+}
+
+proc measure::psd_area {interpolation fa pa fb pb} {
+    if {$interpolation eq "linear"} {
+        return [expr {($fb - $fa) * ($pa + $pb) / 2}]
+    }
+    set slope [expr {log($pb / $pa) / log($fb / $fa)}]
+    if {abs($slope + 1) < 1e-9} {
+        return [expr {$pa * $fa * log($fb / $fa)}]
+    }
+    return [expr {$pa * $fa / ($slope + 1) * (($fb / $fa) ** ($slope + 1) - 1)}]
+}
+
+# The density unit is stated on every call: V^2/Hz, or V/rtHz as ngspice
+# writes onoise_spectrum. The result is the rms voltage over f1 to f2.
+proc measure::integrate_psd {freqs density f1 f2 unit {interpolation linear}} {
+    same_length $freqs $density integrate_psd
+    set freqs [numbers $freqs frequency 2]
+    set density [numbers $density density 2]
+    set f1 [number $f1 "lower frequency"]
+    set f2 [number $f2 "upper frequency"]
+    if {$interpolation ni {linear loglog}} {
+        error "interpolation must be linear or loglog, got \"$interpolation\""
+    }
+    switch -- $unit {
+        V/rtHz { set power [lmap value $density {expr {$value * $value}}] }
+        V^2/Hz { set power $density }
+        default { error "unit must be V^2/Hz or V/rtHz, got \"$unit\"" }
+    }
+    psd_check $freqs $density $f1 $f2 $interpolation
+
+    set total 0.0
+    foreach fa [lrange $freqs 0 end-1] fb [lrange $freqs 1 end] \
+            pa [lrange $power 0 end-1] pb [lrange $power 1 end] {
+        set low [expr {max($fa, $f1)}]
+        set high [expr {min($fb, $f2)}]
+        if {$high <= $low} continue
+        set plow [psd_point $interpolation $fa $pa $fb $pb $low]
+        set phigh [psd_point $interpolation $fa $pa $fb $pb $high]
+        set total [expr {$total + [psd_area $interpolation $low $plow $high $phigh]}]
+    }
+    return [expr {sqrt($total)}]
+}
+
+proc measure::psd_check {freqs density f1 f2 interpolation} {
+    increasing $freqs frequency
+    if {!($f1 < $f2) || $f1 < [lindex $freqs 0] || $f2 > [lindex $freqs end]} {
+        error "band $f1 to $f2 Hz is empty or outside the spectrum"
+    }
+    set least [expr {$interpolation eq "loglog" ? "positive" : "non-negative"}]
+    foreach value [concat $density [lindex $freqs 0]] {
+        if {$value < 0 || ($value == 0 && $least eq "positive")} {
+            error "$interpolation integration needs $least values, got $value"
+        }
+    }
+}
+
+# FIGURES
+
+proc measure::rss {values} {
+    set values [numbers $values rss]
+    return [expr {sqrt([tcl::mathop::+ {*}[lmap value $values {expr {$value * $value}}]])}]
+}
+
+proc measure::ppm_from_jitter {sigma_t period} {
+    set sigma_t [number $sigma_t jitter]
+    set period [number $period period]
+    if {$period <= 0 || $sigma_t < 0} {
+        error "jitter needs a positive period and a non-negative sigma"
+    }
+    return [expr {$sigma_t / $period * 1e6}]
+}
+
+# Returns {value index}. The first of equal entries wins.
+proc measure::worst {values {mode abs}} {
+    set values [numbers $values worst]
+    switch -- $mode {
+        abs { set keys [lmap value $values {expr {abs($value)}}] }
+        max { set keys $values }
+        min { set keys [lmap value $values {expr {-$value}}] }
+        default { error "mode must be abs, max or min, got \"$mode\"" }
+    }
+    set index 0
+    for {set candidate 1} {$candidate < [llength $keys]} {incr candidate} {
+        if {[lindex $keys $candidate] > [lindex $keys $index]} {
+            set index $candidate
+        }
+    }
+    return [list [lindex $values $index] $index]
+}
