@@ -1,0 +1,60 @@
+* damclk_phase: toggle, ordered switch phases, enable and filter-bypass counter
+
+.subckt damclk_phase VDD VSS EN VOK CMP ENI ENIB BYP CLK
++ RST_A STEER_A TRACK_A BREF_A DUMP_A MUX_A
++ RST_B STEER_B TRACK_B BREF_B DUMP_B MUX_B
+
+* ENABLE
+* EN is held off until VREF is up, else an early EN can leave the loop with no comparator edge
+xen EN VOK VSS VSS VDD VDD ENI sky130_fd_sc_hd__and2_1
+xenb ENI VSS VSS VDD VDD ENIB sky130_fd_sc_hd__inv_1
+
+* TOGGLE
+* The next state comes from the end of the delay chain, not from Q_N. A second comparator edge
+* before the chain has caught up (a glitch while the mux changes ramps) then leaves the state alone.
+xtog CMP next ENI VSS VSS VDD VDD q qn sky130_fd_sc_hd__dfrbp_1
+xnext d9 VSS VSS VDD VDD next sky130_fd_sc_hd__inv_1
+xclk q VSS VSS VDD VDD CLK sky130_fd_sc_hd__buf_2
+
+* DELAY CHAIN
+xd0 q VSS VSS VDD VDD d0 sky130_fd_sc_hd__buf_1
+xd1 d0 VSS VSS VDD VDD d1 sky130_fd_sc_hd__dlygate4sd3_1
+xd2 d1 VSS VSS VDD VDD d2 sky130_fd_sc_hd__dlygate4sd3_1
+xd3 d2 VSS VSS VDD VDD d3 sky130_fd_sc_hd__dlygate4sd3_1
+xd4 d3 VSS VSS VDD VDD d4 sky130_fd_sc_hd__dlygate4sd3_1
+xd5 d4 VSS VSS VDD VDD d5 sky130_fd_sc_hd__dlygate4sd3_1
+xd6 d5 VSS VSS VDD VDD d6 sky130_fd_sc_hd__dlygate4sd3_1
+xd7 d6 VSS VSS VDD VDD d7 sky130_fd_sc_hd__dlygate4sd3_1
+xd8 d7 VSS VSS VDD VDD d8 sky130_fd_sc_hd__dlygate4sd3_1
+xd9 d8 VSS VSS VDD VDD d9 sky130_fd_sc_hd__dlygate4sd3_1
+
+* RAMP A PHASES
+* start: mux t1, reset open t2, track and bottom on VREF t3, steer t5
+* stop: mux off t0, steer off t4, track off t6, bottom off VREF t7, dump t8, reset t9
+* Steering breaks before it makes, because an overlap shorts the two timing capacitors through
+* their switches. The charge that the mirror puts on its own drain in the gap reaches the new ramp.
+xmuxa d0 d1 VSS VSS VDD VDD MUX_A sky130_fd_sc_hd__and2_1
+xdumpa d0 d8 VSS VSS VDD VDD DUMP_A sky130_fd_sc_hd__nor2_1
+xrsta d2 d9 ENI VSS VSS VDD VDD RST_A sky130_fd_sc_hd__o21ai_1
+xbrefa d3 d7 VSS VSS VDD VDD BREF_A sky130_fd_sc_hd__or2_1
+xtracka d3 d6 VSS VSS VDD VDD TRACK_A sky130_fd_sc_hd__or2_1
+xsteera d4 d5 VSS VSS VDD VDD STEER_A sky130_fd_sc_hd__and2_1
+
+* RAMP B PHASES
+* the same sequence on the complement of the chain
+xmuxb d0 d1 VSS VSS VDD VDD MUX_B sky130_fd_sc_hd__nor2_1
+xdumpb d0 d8 VSS VSS VDD VDD DUMP_B sky130_fd_sc_hd__and2_1
+xrstb0 d2 d9 VSS VSS VDD VDD rstb_n sky130_fd_sc_hd__nand2_1
+xrstb rstb_n ENI VSS VSS VDD VDD RST_B sky130_fd_sc_hd__nand2_1
+xbrefb d3 d7 VSS VSS VDD VDD BREF_B sky130_fd_sc_hd__nand2_1
+xtrackb d3 d6 VSS VSS VDD VDD TRACK_B sky130_fd_sc_hd__nand2_1
+xsteerb d4 d5 VSS VSS VDD VDD STEER_B sky130_fd_sc_hd__nor2_1
+
+* BYPASS COUNTER
+* sixteen clock periods after enable the gate filter comes in
+xc0 q c0n ENI VSS VSS VDD VDD c0 c0n sky130_fd_sc_hd__dfrbp_1
+xc1 c0n c1n ENI VSS VSS VDD VDD c1 c1n sky130_fd_sc_hd__dfrbp_1
+xc2 c1n c2n ENI VSS VSS VDD VDD c2 c2n sky130_fd_sc_hd__dfrbp_1
+xc3 c2n c3n ENI VSS VSS VDD VDD c3 c3n sky130_fd_sc_hd__dfrbp_1
+xdone c3n ENI ENI VSS VSS VDD VDD done BYP sky130_fd_sc_hd__dfrbp_1
+.ends damclk_phase
