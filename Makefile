@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 .PHONY: all netlist test unit signoff clean
 
 all: netlist
-	signoff sim signoff/damclk.toml osc --corner tt
+	signoff sim signoff/damclk.toml osc --corner tt --samples 0
 
 netlist: $(NETLISTS)
 
@@ -23,7 +23,9 @@ build/netlist/%.spice: xschem/%.sch
 unit:
 	tclsh tests/all.tcl
 
+# the open items are printed first, because SIGNOFF OPEN passes only while they are listed
 signoff: netlist
+	@echo "open items (signoff/pending):"; cat signoff/pending
 	@for c in $(CONFIGS); do signoff run $$c || exit 1; done
 
 test: netlist unit signoff

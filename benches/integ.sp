@@ -1,7 +1,7 @@
 damclk integrator: loop margin, open-loop gain, supply current and charge packets
 Vdd vdd 0 {vdd}
 
-.param dump=1 vth_level=0.5
+.param dump=1 vth_level=0.5 bypass=0
 
 * REFERENCE, BIAS AND CONTROLS
 Vref vref_source 0 0.6
@@ -13,7 +13,8 @@ Renib enib_source enib 1k
 
 * LOOP UNDER TEST
 xiota vdd 0 0 inn vth ib_int damclk_integ_ota
-xinteg vdd 0 vg vth vref enib damclk_integ
+Vbypass byp 0 {vdd*bypass}
+xinteg vdd 0 vg vth vref enib byp damclk_integ
 Ccmp vth 0 10f
 
 * Cs with its switch resistance on VG while dump=1, cut off while dump=0 (hold)
@@ -35,7 +36,7 @@ Ibias_packet vbias ib_packet 0.25u
 Venib_packet enib_packet_source 0 pwl(0 {vdd} 1u {vdd} 1.005u 0)
 Renib_packet enib_packet_source enib_packet 1k
 xiota_packet vdd_packet 0 0 vg_packet vth_packet ib_packet damclk_integ_ota
-xinteg_packet vdd 0 vg_packet vth_packet vref enib_packet damclk_integ
+xinteg_packet vdd 0 vg_packet vth_packet vref enib_packet 0 damclk_integ
 Ccmp_packet vth_packet 0 10f
 
 * 0.5 pF stepped by 0.2 V while joined to VG, top plate cleared between packets
@@ -72,14 +73,16 @@ echo "vth_start_v = $&vth_start"
 echo "vth_low_v = $&vth_low"
 echo "vth_end_v = $&vth_end"
 
-* LOOP GAIN, BOTH CONFIGURATIONS, VTH AT BOTH ENDS OF ITS RANGE
+* LOOP GAIN, BOTH CONFIGURATIONS, WITH AND WITHOUT THE BYPASS, VTH AT BOTH ENDS OF ITS RANGE
 set worst = 360
 set worst_ugf = 0
 set gain_min = 1000
 foreach level 0.4 0.6
   foreach config 1 0
+  foreach fast 0 1
     alterparam vth_level=$level
     alterparam dump=$config
+    alterparam bypass=$fast
     reset
     op
     let vg_op_mv = 1000*v(vg)
@@ -103,7 +106,7 @@ foreach level 0.4 0.6
       end
       let index = index + 1
     end
-    echo level $level dump $config gain $&gain margin $&margin ugf_khz $&ugf
+    echo level $level dump $config bypass $fast gain $&gain margin $&margin ugf_khz $&ugf
     if margin < $worst
       set worst = "$&margin"
       set worst_ugf = "$&ugf"
@@ -111,6 +114,7 @@ foreach level 0.4 0.6
     if gain < $gain_min
       set gain_min = "$&gain"
     end
+  end
   end
 end
 

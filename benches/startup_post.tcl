@@ -1,14 +1,12 @@
-# Start-up cycles of both runs of the startup bench
+# Start-up cycles of a startup bench run, counted from the time given on the command line
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tcl measure.tcl]
 set dir [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]
-
-proc rising_edges {file} {
-    lassign [measure::read_vectors $file 1] times clk
-    set high [lindex [lsort -real $clk] end]
-    return [measure::crossings $times $clk [expr {$high / 2}] rise]
+if {$argc != 1} {
+    error "usage: startup_post.tcl START_SECONDS"
 }
 
-# counted from EN, and in the second run from VREF reaching 0.6 V
-puts "cycles = [measure::settle_cycles [rising_edges [file join $dir clk_en.txt]] 2e-6 0.005]"
-puts "cycles_vref_late = [measure::settle_cycles [rising_edges [file join $dir clk_vref.txt]] 4e-6 0.005]"
+lassign [measure::read_vectors [file join $dir clk.txt] 1] times clk
+set high [lindex [lsort -real $clk] end]
+set edges [measure::crossings $times $clk [expr {$high / 2}] rise]
+puts "cycles = [measure::settle_cycles $edges [lindex $argv 0] 0.005]"

@@ -1,44 +1,51 @@
-* damclk trim range: slowest and fastest codes against the nominal code
+* damclk trim range: slowest and fastest codes against the nominal code, in one run with the
+* code changed on the fly
 
 .include ../spice/damclk_phase.spice
 .include ../spice/damclk.spice
 .include fixture.spice
-.include warm.spice
-.param code=51 vth0=0.55
+.param code=51 vth0=0.50
+.csparam vdd_v={vdd}
 
 Vdd vdd 0 {vdd}
 Vdrv vdrv 0 {vdd}
 Vref vref_src 0 0.6
 Rref vref_src vref 10k
-Ven en_src 0 {vdd}
+Ven en_src 0 pwl(0 0 20n 0 22n {vdd})
 xfix vdd vdrv vref en_src clk damclk_fixture
+.ic v(xfix.xdut.vth)={vth0} v(xfix.xdut.vg)=0
 
 .control
-save v(clk) v(xfix.xdut.vth)
+save v(clk)
+let half = vdd_v/2
 
 * NOMINAL CODE
-tran 1n 30u 0 10n
-meas tran ta when v(clk)=0.9 rise=1 td=20u
-meas tran tb when v(clk)=0.9 rise=9 td=20u
-let f_nominal = 8/(tb - ta)
-let vth_end = v(xfix.xdut.vth)[length(v(xfix.xdut.vth)) - 1]
-alterparam vth0=$&vth_end
+stop when time > 18u
+tran 1n 50u 0 1n
+meas tran ta when v(clk)=$&half rise=1 td=12u
+meas tran tb when v(clk)=$&half rise=6 td=12u
+let f_nominal = 5/(tb - ta)
 
 * SLOWEST CODE
-alterparam code=127
-reset
-tran 1n 30u 0 10n
-meas tran ta when v(clk)=0.9 rise=1 td=18u
-meas tran tb when v(clk)=0.9 rise=9 td=18u
-let f_slow = 8/(tb - ta)
+foreach bit 0 1 2 3 4 5 6
+  alter v.xfix.vt$bit dc=$&vdd_v
+end
+delete 2
+stop when time > 36u
+resume
+meas tran ta when v(clk)=$&half rise=1 td=28u
+meas tran tb when v(clk)=$&half rise=6 td=28u
+let f_slow = 5/(tb - ta)
 
 * FASTEST CODE
-alterparam code=0
-reset
-tran 1n 30u 0 10n
-meas tran ta when v(clk)=0.9 rise=1 td=18u
-meas tran tb when v(clk)=0.9 rise=9 td=18u
-let f_fast = 8/(tb - ta)
+foreach bit 0 1 2 3 4 5 6
+  alter v.xfix.vt$bit dc=0
+end
+delete 3
+resume
+meas tran ta when v(clk)=$&half rise=1 td=42u
+meas tran tb when v(clk)=$&half rise=6 td=42u
+let f_fast = 5/(tb - ta)
 
 let down_pct = 100*(1 - f_slow/f_nominal)
 let up_pct = 100*(f_fast/f_nominal - 1)

@@ -74,6 +74,44 @@ let mirror_err_pct = 100*(ichg_ua/istr_ua - 1)
 let idd_ua = -i(vdd)*1e6
 print istr_ua ichg_ua mirror_err_pct idd_ua
 
+* TRIM STEPS
+* String resistance at code 0, each single bit and code 127. The worst step of the code, at the
+* carries into each bit, is given in LSB of the whole range.
+foreach code 0 1 2 4 8 16 32 64 127 51
+  alterparam code=$code
+  reset
+  op
+  let r = v(str)/i(vstring)
+  set r_$code = "$&r"
+end
+let lsb = ($r_127 - $r_0)/127
+let w0 = $r_1 - $r_0
+let w1 = $r_2 - $r_0
+let w2 = $r_4 - $r_0
+let w3 = $r_8 - $r_0
+let w4 = $r_16 - $r_0
+let w5 = $r_32 - $r_0
+let w6 = $r_64 - $r_0
+let d0 = abs(w0 - lsb)
+let d1 = abs(w1 - w0 - lsb)
+let d2 = abs(w2 - w1 - w0 - lsb)
+let d3 = abs(w3 - w2 - w1 - w0 - lsb)
+let d4 = abs(w4 - w3 - w2 - w1 - w0 - lsb)
+let d5 = abs(w5 - w4 - w3 - w2 - w1 - w0 - lsb)
+let d6 = abs(w6 - w5 - w4 - w3 - w2 - w1 - w0 - lsb)
+let steps = vector(7)
+let steps[0] = d0
+let steps[1] = d1
+let steps[2] = d2
+let steps[3] = d3
+let steps[4] = d4
+let steps[5] = d5
+let steps[6] = d6
+let dnl_lsb = maximum(steps)/lsb
+let lsb_pct = 100*lsb/$r_51
+echo "dnl_lsb = $&dnl_lsb"
+echo "lsb_pct = $&lsb_pct"
+
 * GATE LEVEL AT CODE 0
 * The OTA output floor is taken as its tail node plus 0.1 V, the saturation voltage of the lvt input device in weak inversion.
 alterparam code=0

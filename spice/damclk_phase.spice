@@ -29,11 +29,13 @@ xd8 d7 VSS VSS VDD VDD d8 sky130_fd_sc_hd__dlygate4sd3_1
 xd9 d8 VSS VSS VDD VDD d9 sky130_fd_sc_hd__dlygate4sd3_1
 
 * RAMP A PHASES
-* start: mux t1, reset open t2, track and bottom on VREF t3, steer t5
+* start: reset open t2, mux, track and bottom on VREF t3, steer t5
 * stop: mux off t0, steer off t4, track off t6, bottom off VREF t7, dump t8, reset t9
 * Steering breaks before it makes, because an overlap shorts the two timing capacitors through
 * their switches. The charge that the mirror puts on its own drain in the gap reaches the new ramp.
-xmuxa d0 d1 VSS VSS VDD VDD MUX_A sky130_fd_sc_hd__and2_1
+* The mux joins the new ramp only after its reset has opened, so that the charge held on the
+* comparator gate at the last peak goes onto the ramp and not to ground through the reset.
+xmuxa d0 d3 VSS VSS VDD VDD MUX_A sky130_fd_sc_hd__and2_1
 xdumpa d0 d8 VSS VSS VDD VDD DUMP_A sky130_fd_sc_hd__nor2_1
 xrsta d2 d9 ENI VSS VSS VDD VDD RST_A sky130_fd_sc_hd__o21ai_1
 xbrefa d3 d7 VSS VSS VDD VDD BREF_A sky130_fd_sc_hd__or2_1
@@ -42,7 +44,7 @@ xsteera d4 d5 VSS VSS VDD VDD STEER_A sky130_fd_sc_hd__and2_1
 
 * RAMP B PHASES
 * the same sequence on the complement of the chain
-xmuxb d0 d1 VSS VSS VDD VDD MUX_B sky130_fd_sc_hd__nor2_1
+xmuxb d0 d3 VSS VSS VDD VDD MUX_B sky130_fd_sc_hd__nor2_1
 xdumpb d0 d8 VSS VSS VDD VDD DUMP_B sky130_fd_sc_hd__and2_1
 xrstb0 d2 d9 VSS VSS VDD VDD rstb_n sky130_fd_sc_hd__nand2_1
 xrstb rstb_n ENI VSS VSS VDD VDD RST_B sky130_fd_sc_hd__nand2_1

@@ -140,9 +140,9 @@ C {lab_pin.sym} 240 1500 0 0 {name=l78 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 280 1530 0 0 {name=l79 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 280 1500 0 0 {name=l80 sig_type=std_logic lab=VSS}
 T {minimum} 180 1540 0 0 0.2 0.2 {}
-C {sky130_stdcells/and2_1.sym} 520 1500 0 0 {name=XOUT VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 460 1480 0 0 {name=l81 sig_type=std_logic lab=gain}
-C {lab_pin.sym} 460 1520 0 0 {name=l82 sig_type=std_logic lab=ENI}
+C {sky130_stdcells/nor2_1.sym} 520 1500 0 0 {name=XOUT VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 460 1480 0 0 {name=l81 sig_type=std_logic lab=sn}
+C {lab_pin.sym} 460 1520 0 0 {name=l82 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 580 1500 0 0 {name=l83 sig_type=std_logic lab=OUT}
 T {clean edge, OUT low while ENI is low} 440 1540 0 0 0.2 0.2 {}
 C {capa.sym} 780 1500 0 0 {name=CW6 m=1 value=2f}
@@ -153,3 +153,45 @@ C {capa.sym} 1040 1500 0 0 {name=CW7 m=1 value=2f}
 C {lab_pin.sym} 1040 1470 0 0 {name=l86 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 1040 1530 0 0 {name=l87 sig_type=std_logic lab=VSS}
 T {wire-load estimate} 960 1540 0 0 0.2 0.2 {}
+T {HYSTERESIS} -20 1640 0 0 0.4 0.4 {}
+T {The gain node crosses slowly, and a few millivolts of kick from the mux gave a second edge, so a Schmitt stage drives the output gate.} -20 1670 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1760 0 0 {name=MSN1 L=1 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 20 1730 0 0 {name=l301 sig_type=std_logic lab=sx}
+C {lab_pin.sym} -20 1760 0 0 {name=l302 sig_type=std_logic lab=gain}
+C {lab_pin.sym} 20 1790 0 0 {name=l303 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 1760 0 0 {name=l304 sig_type=std_logic lab=VSS}
+T {long: limits crowbar on the slow edge} -80 1800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 260 1760 0 0 {name=MSN2 L=1 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 280 1730 0 0 {name=l305 sig_type=std_logic lab=sn}
+C {lab_pin.sym} 240 1760 0 0 {name=l306 sig_type=std_logic lab=gain}
+C {lab_pin.sym} 280 1790 0 0 {name=l307 sig_type=std_logic lab=sx}
+C {lab_pin.sym} 280 1760 0 0 {name=l308 sig_type=std_logic lab=VSS}
+T {long: limits crowbar on the slow edge} 180 1800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 520 1760 0 0 {name=MSN3 L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 540 1730 0 0 {name=l309 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 500 1760 0 0 {name=l310 sig_type=std_logic lab=sn}
+C {lab_pin.sym} 540 1790 0 0 {name=l311 sig_type=std_logic lab=sx}
+C {lab_pin.sym} 540 1760 0 0 {name=l312 sig_type=std_logic lab=VSS}
+T {feedback, sets the upper threshold} 440 1800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 780 1760 0 0 {name=MSP1 L=1 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 800 1730 0 0 {name=l313 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 760 1760 0 0 {name=l314 sig_type=std_logic lab=gain}
+C {lab_pin.sym} 800 1790 0 0 {name=l315 sig_type=std_logic lab=sy}
+C {lab_pin.sym} 800 1760 0 0 {name=l316 sig_type=std_logic lab=VDD}
+T {long, twice the nfet width} 700 1800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 1760 0 0 {name=MSP2 L=1 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1060 1730 0 0 {name=l317 sig_type=std_logic lab=sy}
+C {lab_pin.sym} 1020 1760 0 0 {name=l318 sig_type=std_logic lab=gain}
+C {lab_pin.sym} 1060 1790 0 0 {name=l319 sig_type=std_logic lab=sn}
+C {lab_pin.sym} 1060 1760 0 0 {name=l320 sig_type=std_logic lab=VDD}
+T {long, twice the nfet width} 960 1800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 1760 0 0 {name=MSP3 L=0.5 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1320 1730 0 0 {name=l321 sig_type=std_logic lab=sy}
+C {lab_pin.sym} 1280 1760 0 0 {name=l322 sig_type=std_logic lab=sn}
+C {lab_pin.sym} 1320 1790 0 0 {name=l323 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1320 1760 0 0 {name=l324 sig_type=std_logic lab=VDD}
+T {feedback, sets the lower threshold} 1220 1800 0 0 0.2 0.2 {}
+C {capa.sym} 1560 1760 0 0 {name=CW8 m=1 value=2f}
+C {lab_pin.sym} 1560 1730 0 0 {name=l325 sig_type=std_logic lab=sn}
+C {lab_pin.sym} 1560 1790 0 0 {name=l326 sig_type=std_logic lab=VSS}
+T {wire-load estimate} 1480 1800 0 0 0.2 0.2 {}

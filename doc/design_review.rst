@@ -1,0 +1,124 @@
+Design review findings
+======================
+
+The plan of damclk was reviewed twice before any circuit was drawn. The first review found
+five serious faults (R1 to R5) and some minor ones, and the plan was fixed. A second review
+of the fixed plan raised three more cases (S1 to S3). The table gives, for each finding, the
+case that fails, how serious it is, what the circuit does about it, and the bench or run that
+covers it. Every bench named here is in ``signoff/damclk.toml`` and runs in CI.
+
+Serious findings
+----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 32 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix in the circuit
+     - Covered by
+   * - R1
+     - The V-to-I loop can rest with every current off: EN rises and nothing pulls the pass
+       gate down.
+     - Serious
+     - ``damclk_vi_mirror`` has a start-up pull-down on the pass gate that acts while the string
+       node is below its detector threshold and is cut off by EN low. The gate filter is
+       bypassed for the first 16 cycles by the counter in ``damclk_phase``.
+     - ``startup`` at every corner: every node at 0 V, a 2 us supply ramp, EN high and low again
+       during the ramp, then high for good.
+   * - R2
+     - At ss_cold, 1.62 V and code 0 the pass gate falls below the vi_ota output floor.
+     - Serious
+     - The degeneration strings in ``damclk_trim_res`` follow the trim code, and the pass device
+       is wide (W 480 um).
+     - ``vi`` prints the gate level and its margin at code 0 at every corner; ``trimrange`` at
+       codes 0 and 127 and ``supply`` at every corner.
+   * - R3
+     - The gate filter passes the string-side noise and adds its own.
+     - Serious
+     - Rf and eight pfet MOS capacitors to VDD form the filter in ``damclk_vi_mirror``; it is
+       bypassed while the bypass counter runs.
+     - ``jitter`` at every corner, whose charging line is taken from a .noise run with the
+       filter in place.
+   * - R4
+     - A comparator noise band near 1 MHz needs so long a delay that the threshold leaves the
+       integrator's range.
+     - Serious
+     - ``damclk_cmp`` is specified by its delay and its noise density, and the jitter estimate
+       integrates its noise over 1/(2 td) with td measured at each corner.
+     - ``cmp`` (delay_ns, noise_nv), the comparator line of ``jitter``, and ``osc``, which prints
+       the settled threshold (vth_v) at every corner.
+   * - R5
+     - The jitter budget fails at the trimmed ff_hot point.
+     - Serious
+     - Ct 4 pF, Cs 0.5 pF, a 10 pF load on the threshold, and Cint 8 pF (from S3).
+     - ``jitter`` at every corner, at the code whose 2RC is nearest 1 us.
+
+Minor findings
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Finding
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - A parasitic on the top plate of Cs raises f by about Cp/Cs, and charge injected onto Cs
+       or the virtual ground acts eight times more strongly than onto Ct.
+     - Minor
+     - Centred by the nominal code; the estimated wire loads are in ``damclk_ramp``.
+     - ``osc`` (rc_err_pct) and ``supply``.
+   * - VREF supplies the Cs bottom-plate charge (about 0.5 uA average).
+     - Minor
+     - VREF is filtered inside ``damclk_vi_ota``, and every bench drives it through 10 kOhm.
+     - Every whole-circuit bench.
+   * - The model's law must carry the two OTA offsets.
+     - Minor
+     - The model is not built yet; its rows stand in ``signoff/pending``.
+     - Not covered yet (pending).
+   * - The trim bench runs about nine settled transients at each corner.
+     - Minor
+     - The bench keeps one transient running and changes the code on the fly, so every step
+       starts from the threshold of the step before it.
+     - ``trim``.
+   * - A 1:2 charging mirror was dropped on paper.
+     - None
+     - f = 1/(2RC) needs the string and the charging branch to carry the same current.
+     - ``vi`` prints the mirror error.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 32 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - S1
+     - EN high before VREF is up: the first ramp crosses at once, the threshold is left below the
+       next ramp's start, and the clock stops for good.
+     - Serious
+     - ``damclk_vi_mirror`` detects VREF (VOK), and ``damclk_phase`` holds the internal enable,
+       the resets and the threshold preset until VOK is high.
+     - ``startup_late``: EN rises at 0.5 us while VREF is 0 V, VREF ramps up from 2 us to 4 us,
+       and the row startup_vref_late counts cycles from VREF at 0.6 V.
+   * - S2
+     - A 25 nV/rtHz comparator needs about 5 uA, above the 3.5 uA of the budget.
+     - Serious
+     - The comparator runs on about 6.3 uA at tt. The jitter estimate uses its measured noise and
+       delay, not the budget's figure.
+     - ``cmp`` (noise_nv, idd_ua), the comparator line of ``jitter``, and ``osc`` (idd_ua).
+   * - S3
+     - The threshold-loop line of the jitter budget counted one kT/Cs sample and no correlation.
+     - Serious
+     - Cint is 8 pF (k = 1/16). The jitter bench takes two kT/Cs samples a half period, keeps
+       k/(2 - k) of them, correlates successive peaks by 1 - k and uses the slope I/(Ct + Cs).
+     - The loop line of ``jitter``.
