@@ -19,7 +19,7 @@ xfix vdd vdrv vref en_src clk damclk_fixture
 save v(clk) v(xfix.xdut.vth)
 
 * 27 C
-tran 1n 24u 0 1n
+tran 1n 25u 0 1n
 meas tran ta when v(clk)=0.9 rise=1 td=16u
 meas tran tb when v(clk)=0.9 rise=8 td=16u
 let f_room = 7/(tb - ta)
@@ -31,7 +31,7 @@ alterparam vth0=$&vth_end
 * reset restores the deck's temperature, so the option comes after it
 reset
 option temp=-20
-tran 1n 24u 0 1n
+tran 1n 25u 0 1n
 meas tran ta when v(clk)=0.9 rise=1 td=16u
 meas tran tb when v(clk)=0.9 rise=8 td=16u
 let f_cold = 7/(tb - ta)
@@ -41,7 +41,7 @@ echo "freq_pct = $&cold_pct"
 * 85 C
 reset
 option temp=85
-tran 1n 24u 0 1n
+tran 1n 25u 0 1n
 meas tran ta when v(clk)=0.9 rise=1 td=16u
 meas tran tb when v(clk)=0.9 rise=8 td=16u
 let f_hot = 7/(tb - ta)

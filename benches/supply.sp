@@ -22,8 +22,8 @@ save v(clk)
 * 1.8 V
 alter vdd dc=1.8
 alter vdrv dc=1.8
-stop when time > 48u
-tran 1n 112u 0 1n
+stop when time > 50u
+tran 1n 114u 0 1n
 meas tran ta when v(clk)=0.9 rise=1 td=39u
 meas tran tb when v(clk)=0.9 rise=9 td=39u
 let f_nominal = 8/(tb - ta)
@@ -32,7 +32,7 @@ let f_nominal = 8/(tb - ta)
 alter vdd dc=1.62
 alter vdrv dc=1.62
 delete 2
-stop when time > 80u
+stop when time > 82u
 resume
 meas tran ta when v(clk)=0.81 rise=1 td=71u
 meas tran tb when v(clk)=0.81 rise=9 td=71u

@@ -39,8 +39,9 @@ set log [open [file join $dir trim.log] w]
 set spice [open [list | sh -c {cd "$1" && exec ngspice -p "$2"} sh $dir $deck 2>@1] r+]
 fconfigure $spice -buffering line
 
-# Sends control lines and returns what ngspice printed, up to a marker echoed after them.
-proc control {lines} {
+# Sends control lines and returns what ngspice printed, up to a marker echoed after them. An
+# error in the output fails the bench unless the caller checks it itself.
+proc control {lines {strict 1}} {
     global spice log
     foreach line $lines {
         puts $spice $line
@@ -58,6 +59,13 @@ proc control {lines} {
         append output $line\n
     }
     flush $log
+    if {$strict} {
+        check $output
+    }
+    return $output
+}
+
+proc check {output} {
     if {[regexp -line {^.*(Error|failed!).*$} $output found]} {
         error "ngspice: $found"
     }
@@ -81,10 +89,10 @@ set previous -1
 set started 0
 control {"save v(clk)"}
 
-proc measure_code {code {settle 0} {count 4}} {
+proc measure_code {code {settle 0} {count 3}} {
     global now period entry previous started vdd
     if {$settle == 0} {
-        set settle [expr {$previous < 0 || abs($code - $previous) >= 8 ? 6 : 10}]
+        set settle [expr {$previous < 0 || abs($code - $previous) >= 8 ? 4 : 6}]
     }
     set lines {}
     for {set bit 0} {$bit < 7} {incr bit} {
@@ -94,19 +102,29 @@ proc measure_code {code {settle 0} {count 4}} {
 
     # the first step also waits for the converter to start
     set from [expr {$now + $settle * $period + ($started ? 0 : 3e-6)}]
-    set stop [expr {$from + ($count + 1.5) * $period}]
+    set stop [expr {$from + ($count + 2) * $period * 1.35}]
     if {$started} {
         lappend lines "delete $entry"
     }
     incr entry
     lappend lines "stop when time > $stop"
     lappend lines [expr {$started ? "resume" : "tran 1n 2m 0 1n"}]
+    control $lines
+
+    # A step that holds too few edges for the count runs on, three times at most.
     set half [expr {$vdd / 2}]
-    lappend lines "meas tran ta when v(clk)=$half rise=1 td=$from"
-    lappend lines "meas tran tb when v(clk)=$half rise=[expr {$count + 1}] td=$from"
-    lappend lines "let f = $count/(tb - ta)"
-    lappend lines "echo @f = \$&f"
-    set freq [value [control $lines] f]
+    for {set try 0} {1} {incr try} {
+        set output [control [list "meas tran ta when v(clk)=$half rise=1 td=$from" \
+                                 "meas tran tb when v(clk)=$half rise=[expr {$count + 1}] td=$from" \
+                                 "let f = $count/(tb - ta)" "echo @f = \$&f"] 0]
+        if {![string match "*failed!*" $output] || $try == 3} {
+            break
+        }
+        set stop [expr {$stop + ($count + 2) * $period}]
+        control [list "delete $entry" "stop when time > $stop" "resume"]
+        incr entry
+    }
+    set freq [value [check $output] f]
 
     set started 1
     set now $stop
@@ -119,7 +137,7 @@ proc measure_code {code {settle 0} {count 4}} {
 # SEARCH AND THE RETURNED CODE
 set result [trim::search measure_code $target 7]
 set code [dict get $result code]
-set freq [measure_code $code 20 8]
+set freq [measure_code $code 12 8]
 puts $spice quit
 catch {close $spice}
 close $log

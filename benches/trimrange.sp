@@ -1,5 +1,5 @@
 * damclk trim range: slowest and fastest codes against the nominal code, in one run with the
-* code changed on the fly
+* code changed on the fly; each code is timed over five periods, from 8 us after its change
 
 .include ../spice/damclk_phase.spice
 .include ../spice/damclk.spice
@@ -20,8 +20,8 @@ save v(clk)
 let half = vdd_v/2
 
 * NOMINAL CODE
-stop when time > 18u
-tran 1n 50u 0 1n
+stop when time > 20u
+tran 1n 56u 0 1n
 meas tran ta when v(clk)=$&half rise=1 td=12u
 meas tran tb when v(clk)=$&half rise=6 td=12u
 let f_nominal = 5/(tb - ta)
@@ -31,10 +31,10 @@ foreach bit 0 1 2 3 4 5 6
   alter v.xfix.vt$bit dc=$&vdd_v
 end
 delete 2
-stop when time > 36u
+stop when time > 40u
 resume
-meas tran ta when v(clk)=$&half rise=1 td=28u
-meas tran tb when v(clk)=$&half rise=6 td=28u
+meas tran ta when v(clk)=$&half rise=1 td=30u
+meas tran tb when v(clk)=$&half rise=6 td=30u
 let f_slow = 5/(tb - ta)
 
 * FASTEST CODE
@@ -43,8 +43,8 @@ foreach bit 0 1 2 3 4 5 6
 end
 delete 3
 resume
-meas tran ta when v(clk)=$&half rise=1 td=42u
-meas tran tb when v(clk)=$&half rise=6 td=42u
+meas tran ta when v(clk)=$&half rise=1 td=48u
+meas tran tb when v(clk)=$&half rise=6 td=48u
 let f_fast = 5/(tb - ta)
 
 let down_pct = 100*(1 - f_slow/f_nominal)

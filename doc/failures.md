@@ -69,3 +69,46 @@ row and for the benches that time the clock.
 Fix: ``damclk_integ`` uses only 1.8 pF of its Cint while the gate filter is bypassed (k near
 1/4), and joins the other 5.9 pF to the virtual ground when the bypass counter ends. Its
 virtual-ground plate is held at VSS until then, so it joins without a step.
+
+## Jitter estimate above its limit
+
+The first whole-circuit estimate (`signoff sim signoff/damclk.toml jitter --corner tt`) was
+170 ppm against 150, with the comparator line at 113 ppm: its 56 ns delay gave it a noise band
+of 8.9 MHz, wider than the plan's 3.3 MHz. Two attempts so far:
+
+- The Schmitt stage (see above) raised the comparator delay to 94 ns at tt and narrowed the
+  band to 5.3 MHz. The estimate fell to 156 ppm at tt (comparator 90, integrator 81,
+  charging current 79, reset 42, threshold loop 43).
+- The comparator's noise at ff_hot rose from 38 to 78 nV/rtHz when its bias filter went from
+  2 pF to 0.1 pF, because the tail bias noise reaches the output at that corner, where the
+  input pair has little drain-source voltage left. A 0.5 pF filter gave 58 nV/rtHz in the
+  `cmp` bench. It was not kept, because its effect on start-up was not simulated yet.
+
+The row stays in `signoff/pending` with its figures.
+
+## Start-up from a supply ramp is still moving after 80 cycles (open)
+
+The `startup` bench starts with every node at 0 V. At tt the internal VREF filter (about 9 us)
+charges while the converter starts, the start-up pull-down takes the pass gate below its
+final level, and the vi_ota then slews the gate line back, with the gate filter capacitor on
+it while the bypass lasts, at about 10 mV/us. When the bypass ends the gate filter holds a level
+that is still 50 mV off, and the period creeps by 0.1% a cycle 80 us after enable. The
+`startup_late` case (EN before VREF) creeps the same way, more slowly.
+
+The first post script took its final value from the last eight periods of an 80 us record and
+reported 72 cycles at tt. It now checks that the last sixteen periods agree within 0.1%. Where
+they do not, it prints one cycle more than the record holds after enable, a lower bound, and
+the records are 105 us long so that this bound is above 80 cycles at every corner. Not fixed
+yet: the pull-down must release earlier, and the bypass must last until the converter has
+settled.
+
+## The V-to-I converter runs 40% high at tt and -20 C (open)
+
+Found by the `drift` bench (+22.7% at -20 C) and confirmed with
+`signoff sim signoff/damclk.toml osc --corner tt --at temp=-20`: the frequency is 1.195 MHz and
+rc_err_pct is -14.4%. The string node sits near 0.9 V instead of VREF, with the pass gate at
+about 0.33 V. The start-up pull-down takes the gate that low, and with the gate filter bypassed
+the OTA bias (taken from the filtered gate line) grows with the gate drive, so the converter
+stays in this high-current state. The operating point of the `vi` bench at the same corner is
+right (5.02 uA at code 51), so the failure is in the large-signal start. It is not seen at the three
+locked corners. Not fixed yet; it needs the same start-up rework as above.
