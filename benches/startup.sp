@@ -16,7 +16,7 @@ xfix vdd vdrv vref en_src clk damclk_fixture
 
 .control
 save v(clk)
-tran 1n 105u 0 1n uic
+tran 1n 112u 0 1n uic
 wrdata clk.txt v(clk)
 .endc
 .end

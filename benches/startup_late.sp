@@ -15,7 +15,7 @@ xfix vdd vdrv vref en_src clk damclk_fixture
 
 .control
 save v(clk)
-tran 1n 105u 0 1n
+tran 1n 112u 0 1n
 wrdata clk.txt v(clk)
 .endc
 .end

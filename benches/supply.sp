@@ -23,7 +23,7 @@ save v(clk)
 alter vdd dc=1.8
 alter vdrv dc=1.8
 stop when time > 50u
-tran 1n 114u 0 1n
+tran 1n 120u 0 1n
 meas tran ta when v(clk)=0.9 rise=1 td=39u
 meas tran tb when v(clk)=0.9 rise=9 td=39u
 let f_nominal = 8/(tb - ta)

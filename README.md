@@ -25,14 +25,36 @@ VREF -> filter -+-> vi_ota -> pass device + Rdeg(code) -> trim string R(code) ->
 
 ## Results
 
-Figures from the schematic (no block is drawn yet) with junction areas and estimated wire
-loads. Each names the `signoff sim` run that made it; the runs are of 2026-12-25.
+Every figure below is from the schematic with junction areas and estimated wire loads (no block
+is drawn yet) and from `signoff sim signoff/damclk.toml BENCH --corner CORNER` runs of
+2026-12-25, one bench at one corner; the eight mismatch samples are from a whole `signoff run`
+of the same day that was stopped after its osc bench. Jitter figures are estimates from .noise
+and kT/C terms.
 
-| row | limit | figure | run |
-|---|---|---|---|
-| function_tt (osc.freq_mhz) | 0.95 to 1.05 MHz | RESULTS_PENDING | |
+| row | limit | tt | ss_cold | ff_hot | met |
+|---|---|---|---|---|---|
+| function_tt (osc.freq_mhz) | 0.95 to 1.05 MHz | 0.991 | | | yes |
+| function_mismatch, 8 samples | 0.95 to 1.05 MHz | 0.980 to 1.005 | | | yes |
+| function (osc.rc_err_pct) | -5 to 5 % | 1.13 | -2.20 | 3.45 | yes |
+| supply_current (osc.idd_ua) | at most 20 uA | 19.79 | | | yes |
+| trim_range_down | at least 20 % | 23.1 | 29.6 | 20.5 | yes |
+| trim_range_up | at least 20 % | 21.5 | 11.1 | 25.2 | no |
+| trim (trim.freq_err_pct) | -0.4 to 0.4 % | -0.01 | 0.32 | -0.87 | no |
+| supply (supply.shift_pct) | -0.5 to 0.5 % | -0.84 | | | no |
+| jitter (estimate) | at most 150 ppm | 156 | 137 | 202 | no |
+| integrator_pm | at least 60 deg | 86.3 | 86.7 | 85.9 | yes |
+| vi_pm | at least 60 deg | 89.8 | 89.7 | 89.9 | yes |
+| startup | at most 80 cycles | more than 80 | | | no |
+| trim_dnl (own row) | at most 0.5 LSB | 0.019 | 0.034 | 0.155 | yes |
+| startup_vref_late (own row) | at most 80 cycles | more than 80 | more than 80 | more than 80 | no |
+| model, logic, flow rows | | not built | | | no |
 
-Rows not met or not built yet are listed, with their reasons, in `signoff/pending`.
+The trimrange figures at tt are from a run before the bench's windows were lengthened; the
+startup figures are lower bounds, because the frequency still moves at the end of each record.
+A blank cell was not run at that corner one bench at a time. The whole `signoff run` in CI
+gives every figure at every corner, in `spec/table.md`. Rows not met or not built are listed,
+with their reasons, in `signoff/pending`, and the design failures met on the way are in
+`doc/failures.md`.
 
 ## Commands
 

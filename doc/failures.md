@@ -96,9 +96,9 @@ that is still 50 mV off, and the period creeps by 0.1% a cycle 80 us after enabl
 `startup_late` case (EN before VREF) creeps the same way, more slowly.
 
 The first post script took its final value from the last eight periods of an 80 us record and
-reported 72 cycles at tt. It now checks that the last sixteen periods agree within 0.1%. Where
+reported 72 cycles at tt. It now checks that the last sixteen periods agree within 0.02%, since a creep of a hundred cycles or more can move that little and still end 0.5% away. Where
 they do not, it prints one cycle more than the record holds after enable, a lower bound, and
-the records are 105 us long so that this bound is above 80 cycles at every corner. Not fixed
+the records are 112 us long so that this bound is above 80 cycles at every corner. Not fixed
 yet: the pull-down must release earlier, and the bypass must last until the converter has
 settled.
 
