@@ -44,13 +44,14 @@ and kT/C terms.
 | jitter (estimate) | at most 150 ppm | 156 | 137 | 202 | no |
 | integrator_pm | at least 60 deg | 86.3 | 86.7 | 85.9 | yes |
 | vi_pm | at least 60 deg | 89.8 | 89.7 | 89.9 | yes |
-| startup | at most 80 cycles | more than 80 | | | no |
+| startup | at most 80 cycles | 108, a lower bound | | | no |
 | trim_dnl (own row) | at most 0.5 LSB | 0.019 | 0.034 | 0.155 | yes |
-| startup_vref_late (own row) | at most 80 cycles | more than 80 | more than 80 | more than 80 | no |
+| startup_vref_late (own row) | at most 80 cycles | 98 | 80, a lower bound | 123 | no |
 | model, logic, flow rows | | not built | | | no |
 
-The trimrange figures at tt are from a run before the bench's windows were lengthened; the
-startup figures are lower bounds, because the frequency still moves at the end of each record.
+The trimrange figures at tt are from a run before the bench's windows were lengthened. The
+start-up figures are from 80 us and 105 us records before the records were made 112 us long and
+the settling test was tightened; the frequency still moved at the end of each of them.
 A blank cell was not run at that corner one bench at a time. The whole `signoff run` in CI
 gives every figure at every corner, in `spec/table.md`. Rows not met or not built are listed,
 with their reasons, in `signoff/pending`, and the design failures met on the way are in
