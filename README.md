@@ -37,21 +37,22 @@ and kT/C terms.
 | function_mismatch, 8 samples | 0.95 to 1.05 MHz | 0.980 to 1.005 | | | yes |
 | function (osc.rc_err_pct) | -5 to 5 % | 1.13 | -2.20 | 3.45 | yes |
 | supply_current (osc.idd_ua) | at most 20 uA | 19.79 | | | yes |
-| trim_range_down | at least 20 % | 23.1 | 29.6 | 20.5 | yes |
-| trim_range_up | at least 20 % | 21.5 | 11.1 | 25.2 | no |
+| trim_range_down | at least 20 % | 22.8 | 29.6 | 20.5 | yes |
+| trim_range_up | at least 20 % | 22.8 | 11.1 | 25.2 | no |
 | trim (trim.freq_err_pct) | -0.4 to 0.4 % | -0.01 | 0.32 | -0.87 | no |
-| supply (supply.shift_pct) | -0.5 to 0.5 % | -0.84 | | | no |
+| supply (supply.shift_pct) | -0.5 to 0.5 % | -0.84 | -7.09 | | no |
 | jitter (estimate) | at most 150 ppm | 156 | 137 | 202 | no |
 | integrator_pm | at least 60 deg | 86.3 | 86.7 | 85.9 | yes |
 | vi_pm | at least 60 deg | 89.8 | 89.7 | 89.9 | yes |
-| startup | at most 80 cycles | 108, a lower bound | | | no |
+| startup | at most 80 cycles | 115, a lower bound | 92, a lower bound | | no |
 | trim_dnl (own row) | at most 0.5 LSB | 0.019 | 0.034 | 0.155 | yes |
 | startup_vref_late (own row) | at most 80 cycles | 98 | 80, a lower bound | 123 | no |
 | model, logic, flow rows | | not built | | | no |
 
-The trimrange figures at tt are from a run before the bench's windows were lengthened. The
-start-up figures are from 80 us and 105 us records before the records were made 112 us long and
-the settling test was tightened; the frequency still moved at the end of each of them.
+The supply figure at ss_cold, the trim-range figures at tt and the startup figures are from the
+final CI run of the same day (`.ci/run` on a clean clone). The startup_vref_late figures are
+from 105 us records, made before the records were 112 us long and the settling test was
+tightened; the frequency still moved at the end of each of them.
 A blank cell was not run at that corner one bench at a time. The whole `signoff run` in CI
 gives every figure at every corner, in `spec/table.md`. Rows not met or not built are listed,
 with their reasons, in `signoff/pending`, and the design failures met on the way are in
