@@ -40,11 +40,11 @@ and kT/C terms.
 | trim_range_down | at least 20 % | 22.8 | 29.6 | 20.5 | yes |
 | trim_range_up | at least 20 % | 22.8 | 11.1 | 25.2 | no |
 | trim (trim.freq_err_pct) | -0.4 to 0.4 % | -0.01 | 0.32 | -0.87 | no |
-| supply (supply.shift_pct) | -0.5 to 0.5 % | -0.84 | -7.09 | | no |
+| supply (supply.shift_pct) | -0.5 to 0.5 % | -0.84 | -7.09 | 2.12 | no |
 | jitter (estimate) | at most 150 ppm | 156 | 137 | 202 | no |
 | integrator_pm | at least 60 deg | 86.3 | 86.7 | 85.9 | yes |
 | vi_pm | at least 60 deg | 89.8 | 89.7 | 89.9 | yes |
-| startup | at most 80 cycles | 115, a lower bound | 92, a lower bound | | no |
+| startup | at most 80 cycles | 115, a lower bound | 92, a lower bound | 132, a lower bound | no |
 | trim_dnl (own row) | at most 0.5 LSB | 0.019 | 0.034 | 0.155 | yes |
 | startup_vref_late (own row) | at most 80 cycles | 98 | 80, a lower bound | 123 | no |
 | model, logic, flow rows | | not built | | | no |
