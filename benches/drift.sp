@@ -12,40 +12,69 @@ Rref vref_src vref 10k
 Ven en_src 0 pwl(0 0 20n 0 22n {vdd})
 xfix vdd vdrv vref en_src clk damclk_fixture
 
-* each run starts from the threshold that the run before it settled to
 .ic v(xfix.xdut.vth)={vth0} v(xfix.xdut.vg)=0
 
 .control
-save v(clk) v(xfix.xdut.vth)
 
+* Each temperature is a start from EN that runs until the filter bypass ends and then for eleven
+* cycles more, counted at the mean period of the bypass.
 * 27 C
-tran 1n 25u 0 1n
-meas tran ta when v(clk)=0.9 rise=1 td=16u
-meas tran tb when v(clk)=0.9 rise=8 td=16u
-let f_room = 7/(tb - ta)
-let vth_end = v(xfix.xdut.vth)[length(v(xfix.xdut.vth)) - 1]
-set f_room = "$&f_room"
-alterparam vth0=$&vth_end
+* the first stop comes before the saves, so that delete counts it as entry 1
+stop when v(xfix.xdut.byp) < 0.5
+save v(clk) v(xfix.xdut.byp)
+tran 1n 80u 0 1n
+let t_bypass = time[length(time) - 1]
+let t_from = t_bypass + (t_bypass - 20n)*2.5/16
+let t_end = t_bypass + (t_bypass - 20n)*11/16
+delete 1
+stop when time > $&t_end
+resume
+delete 4
+let ta = 0
+let tb = 0
+meas tran ta when v(clk)=0.9 rise=1 td=$&t_from
+meas tran tb when v(clk)=0.9 rise=7 td=$&t_from
+let f = 6/(tb - ta)
+set f_room = "$&f"
 
 * -20 C
-* reset restores the deck's temperature, so the option comes after it
-reset
 option temp=-20
-tran 1n 25u 0 1n
-meas tran ta when v(clk)=0.9 rise=1 td=16u
-meas tran tb when v(clk)=0.9 rise=8 td=16u
-let f_cold = 7/(tb - ta)
-let cold_pct = 100*(f_cold/$f_room - 1)
+stop when v(xfix.xdut.byp) < 0.5
+tran 1n 80u 0 1n
+let t_bypass = time[length(time) - 1]
+let t_from = t_bypass + (t_bypass - 20n)*2.5/16
+let t_end = t_bypass + (t_bypass - 20n)*11/16
+delete 5
+stop when time > $&t_end
+resume
+delete 6
+let ta = 0
+let tb = 0
+meas tran ta when v(clk)=0.9 rise=1 td=$&t_from
+meas tran tb when v(clk)=0.9 rise=7 td=$&t_from
+let f = 6/(tb - ta)
+set f_cold = "$&f"
+let cold_pct = 100*($f_cold/$f_room - 1)
 echo "freq_pct = $&cold_pct"
 
 * 85 C
-reset
 option temp=85
-tran 1n 25u 0 1n
-meas tran ta when v(clk)=0.9 rise=1 td=16u
-meas tran tb when v(clk)=0.9 rise=8 td=16u
-let f_hot = 7/(tb - ta)
-let hot_pct = 100*(f_hot/$f_room - 1)
+stop when v(xfix.xdut.byp) < 0.5
+tran 1n 80u 0 1n
+let t_bypass = time[length(time) - 1]
+let t_from = t_bypass + (t_bypass - 20n)*2.5/16
+let t_end = t_bypass + (t_bypass - 20n)*11/16
+delete 7
+stop when time > $&t_end
+resume
+delete 8
+let ta = 0
+let tb = 0
+meas tran ta when v(clk)=0.9 rise=1 td=$&t_from
+meas tran tb when v(clk)=0.9 rise=7 td=$&t_from
+let f = 6/(tb - ta)
+set f_hot = "$&f"
+let hot_pct = 100*($f_hot/$f_room - 1)
 echo "freq_pct = $&hot_pct"
 .endc
 .end

@@ -145,7 +145,7 @@ Veni eni 0 {vdd}
 Venib enib 0 0
 Vbyp byp 0 0
 xota vdd 0 vref str gate ib_vi damclk_vi_ota
-xmirror vdd 0 eni enib byp gate str degp dego ichg ib_vi ib_cmp ib_int vref vok damclk_vi_mirror
+xmirror vdd 0 eni enib byp gate str degp dego ichg ib_vi ib_cmp ib_int vref vok 0 damclk_vi_mirror
 xres vdd 0 str degp dego t0 t1 t2 t3 t4 t5 t6 tb0 tb1 tb2 tb3 tb4 tb5 tb6 damclk_trim_res
 Vsense ichg ramp 0
 Vramp ramp 0 0.6

@@ -15,8 +15,20 @@ Ven en_src 0 pwl(0 0 0.8u 0 0.802u {vdd} 1.3u {vdd} 1.302u 0 3u 0 3.002u {vdd})
 xfix vdd vdrv vref en_src clk damclk_fixture
 
 .control
-save v(clk)
-tran 1n 112u 0 1n uic
+* The run goes on for twenty-eight cycles after the filter bypass ends, counted at the mean
+* period of the bypass, so that sixteen periods after the settling can show whether the frequency
+* still moves. The first stop comes before the saves, so that delete counts it as entry 1.
+stop when time > 4u
+save v(clk) v(xfix.xdut.byp)
+tran 1n 120u 0 1n uic
+delete 1
+stop when v(xfix.xdut.byp) < 0.5
+resume
+let t_bypass = time[length(time) - 1]
+let t_end = t_bypass + (t_bypass - 3u)*28/16
+delete 4
+stop when time > $&t_end
+resume
 wrdata clk.txt v(clk)
 .endc
 .end

@@ -14,8 +14,17 @@ Ven en_src 0 pwl(0 0 0.5u 0 0.502u {vdd})
 xfix vdd vdrv vref en_src clk damclk_fixture
 
 .control
-save v(clk)
-tran 1n 112u 0 1n
+* The run goes on for twenty-eight cycles after the filter bypass ends, counted at the mean
+* period of the bypass, so that sixteen periods after the settling can show whether the frequency
+* still moves. The first stop comes before the saves, so that delete counts it as entry 1.
+stop when v(xfix.xdut.byp) < 0.5
+save v(clk) v(xfix.xdut.byp)
+tran 1n 120u 0 1n
+let t_bypass = time[length(time) - 1]
+let t_end = t_bypass + (t_bypass - 4u)*28/16
+delete 1
+stop when time > $&t_end
+resume
 wrdata clk.txt v(clk)
 .endc
 .end

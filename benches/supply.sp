@@ -1,13 +1,12 @@
-* damclk supply shift: frequency at 1.62 V and 1.98 V against 1.8 V, trim code held, in one
-* run with the supply stepped; each level is timed over its last eight cycles, about 30 cycles
-* after its step
+* damclk supply shift: frequency at 1.62 V and 1.98 V against 1.8 V, trim code held; each level
+* is a start from EN, timed over six periods that begin two cycles after the filter bypass ends
 
 .include ../spice/damclk_phase.spice
 .include ../spice/damclk.spice
 .include fixture.spice
 .param code=51 vth0=0.50
 
-* the corner's supply starts the run and the bench steps it to the three levels
+* the corner's supply starts the deck and the bench sets the three levels
 Vdd vdd 0 {vdd}
 Vdrv vdrv 0 {vdd}
 Vref vref_src 0 0.6
@@ -17,38 +16,70 @@ xfix vdd vdrv vref en_src clk damclk_fixture
 .ic v(xfix.xdut.vth)={vth0} v(xfix.xdut.vg)=0
 
 .control
-save v(clk)
 
+* Each level runs until the filter bypass ends and then for eleven cycles more, counted at the
+* mean period of the bypass. Every transient starts from EN low, so each level has its own start.
 * 1.8 V
 alter vdd dc=1.8
 alter vdrv dc=1.8
-stop when time > 50u
-tran 1n 120u 0 1n
-meas tran ta when v(clk)=0.9 rise=1 td=39u
-meas tran tb when v(clk)=0.9 rise=9 td=39u
-let f_nominal = 8/(tb - ta)
+* the first stop comes before the saves, so that delete counts it as entry 1
+stop when v(xfix.xdut.byp) < 0.5
+save v(clk) v(xfix.xdut.byp)
+tran 1n 80u 0 1n
+let t_bypass = time[length(time) - 1]
+let t_from = t_bypass + (t_bypass - 20n)*2.5/16
+let t_end = t_bypass + (t_bypass - 20n)*11/16
+delete 1
+stop when time > $&t_end
+resume
+delete 4
+let ta = 0
+let tb = 0
+meas tran ta when v(clk)=0.9 rise=1 td=$&t_from
+meas tran tb when v(clk)=0.9 rise=7 td=$&t_from
+let f = 6/(tb - ta)
+set f_nominal = "$&f"
 
 * 1.62 V
 alter vdd dc=1.62
 alter vdrv dc=1.62
-delete 2
-stop when time > 82u
+stop when v(xfix.xdut.byp) < 0.5
+tran 1n 80u 0 1n
+let t_bypass = time[length(time) - 1]
+let t_from = t_bypass + (t_bypass - 20n)*2.5/16
+let t_end = t_bypass + (t_bypass - 20n)*11/16
+delete 5
+stop when time > $&t_end
 resume
-meas tran ta when v(clk)=0.81 rise=1 td=71u
-meas tran tb when v(clk)=0.81 rise=9 td=71u
-let f_low = 8/(tb - ta)
+delete 6
+let ta = 0
+let tb = 0
+meas tran ta when v(clk)=0.81 rise=1 td=$&t_from
+meas tran tb when v(clk)=0.81 rise=7 td=$&t_from
+let f = 6/(tb - ta)
+set f_low = "$&f"
 
 * 1.98 V
 alter vdd dc=1.98
 alter vdrv dc=1.98
-delete 3
+stop when v(xfix.xdut.byp) < 0.5
+tran 1n 80u 0 1n
+let t_bypass = time[length(time) - 1]
+let t_from = t_bypass + (t_bypass - 20n)*2.5/16
+let t_end = t_bypass + (t_bypass - 20n)*11/16
+delete 7
+stop when time > $&t_end
 resume
-meas tran ta when v(clk)=0.99 rise=1 td=103u
-meas tran tb when v(clk)=0.99 rise=9 td=103u
-let f_high = 8/(tb - ta)
+delete 8
+let ta = 0
+let tb = 0
+meas tran ta when v(clk)=0.99 rise=1 td=$&t_from
+meas tran tb when v(clk)=0.99 rise=7 td=$&t_from
+let f = 6/(tb - ta)
+set f_high = "$&f"
 
-let low_pct = 100*(f_low/f_nominal - 1)
-let high_pct = 100*(f_high/f_nominal - 1)
+let low_pct = 100*($f_low/$f_nominal - 1)
+let high_pct = 100*($f_high/$f_nominal - 1)
 echo "low_pct = $&low_pct"
 echo "high_pct = $&high_pct"
 if abs(low_pct) > abs(high_pct)

@@ -92,7 +92,7 @@ control {"save v(clk)"}
 proc measure_code {code {settle 0} {count 3}} {
     global now period entry previous started vdd
     if {$settle == 0} {
-        set settle [expr {$previous < 0 || abs($code - $previous) >= 8 ? 4 : 6}]
+        set settle [expr {$previous < 0 || abs($code - $previous) >= 8 ? 5 : 8}]
     }
     set lines {}
     for {set bit 0} {$bit < 7} {incr bit} {

@@ -46,7 +46,8 @@ Rtb6 tb6_source tb6 1k
 
 * V-TO-I CONVERTER
 xota vdd 0 vref inn gate ib_vi damclk_vi_ota
-xmirror vdd 0 eni enib byp gate str_mirror degp dego ichg ib_vi ib_cmp ib_int vref vok damclk_vi_mirror
+xmirror vdd 0 eni enib byp gate str_mirror degp dego ichg ib_vi ib_cmp ib_int vref vok 0
++ damclk_vi_mirror
 Vstring str_mirror str 0
 xstring vdd 0 str degp dego t0 t1 t2 t3 t4 t5 t6 tb0 tb1 tb2 tb3 tb4 tb5 tb6 damclk_trim_res
 

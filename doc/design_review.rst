@@ -25,7 +25,9 @@ Serious findings
      - Serious
      - ``damclk_vi_mirror`` has a start-up pull-down on the pass gate that acts while the string
        node is below its detector threshold and is cut off by EN low. The gate filter is
-       bypassed for the first 16 cycles by the counter in ``damclk_phase``.
+       bypassed for the first 16 cycles by the counter in ``damclk_phase``, with the vi_ota
+       tail boosted four times, and runs at a fifth of its resistance for the 16 cycles after
+       that, so that the converter has settled before the whole filter comes in.
      - ``startup`` at every corner: every node at 0 V, a 2 us supply ramp, EN high and low again
        during the ramp, then high for good.
    * - R2
@@ -38,8 +40,9 @@ Serious findings
    * - R3
      - The gate filter passes the string-side noise and adds its own.
      - Serious
-     - Rf and eight pfet MOS capacitors to VDD form the filter in ``damclk_vi_mirror``; it is
-       bypassed while the bypass counter runs.
+     - Rf (500 kOhm) and eight pfet MOS capacitors to VDD (about 41 pF) form the filter in
+       ``damclk_vi_mirror``, a corner near 8 kHz at tt. It is bypassed while the bypass
+       counter runs and runs at a fifth of Rf for the next 16 cycles.
      - ``jitter`` at every corner, whose charging line is taken from a .noise run with the
        filter in place.
    * - R4

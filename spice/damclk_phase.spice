@@ -1,6 +1,6 @@
-* damclk_phase: toggle, ordered switch phases, enable and filter-bypass counter
+* damclk_phase: toggle, ordered switch phases, enable, filter-bypass counter and fast-filter span
 
-.subckt damclk_phase VDD VSS EN VOK CMP ENI ENIB BYP CLK
+.subckt damclk_phase VDD VSS EN VOK CMP ENI ENIB BYP FAST CLK
 + RST_A STEER_A TRACK_A BREF_A DUMP_A MUX_A
 + RST_B STEER_B TRACK_B BREF_B DUMP_B MUX_B
 
@@ -59,4 +59,10 @@ xc1 c0n c1n ENI VSS VSS VDD VDD c1 c1n sky130_fd_sc_hd__dfrbp_1
 xc2 c1n c2n ENI VSS VSS VDD VDD c2 c2n sky130_fd_sc_hd__dfrbp_1
 xc3 c2n c3n ENI VSS VSS VDD VDD c3 c3n sky130_fd_sc_hd__dfrbp_1
 xdone c3n ENI ENI VSS VSS VDD VDD done BYP sky130_fd_sc_hd__dfrbp_1
+
+* FAST FILTER
+* For the next sixteen cycles the gate filter runs at a fifth of its resistance, so that Cf
+* follows the step that the end of the vi_ota tail boost gives the gate. done2 sets at cycle 32.
+xdone2 c3n done ENI VSS VSS VDD VDD done2 done2n sky130_fd_sc_hd__dfrbp_1
+xfast done done2n VSS VSS VDD VDD FAST sky130_fd_sc_hd__and2_1
 .ends damclk_phase

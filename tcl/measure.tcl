@@ -191,6 +191,39 @@ proc measure::settle_cycles {edges t_enable tolerance_frac {tail 8}} {
     return [expr {$first + 1}]
 }
 
+# The final period of a record whose last periods may still creep. The last three blocks of
+# periods are compared. Where the last two blocks agree within $still the last block is the
+# final value. Otherwise a creep that shrinks by the same ratio from block to block, as a first
+# order loop does, is extrapolated to its end, and the extrapolation must be no more than $bound
+# of the period. Returns the final period and that bound as a fraction, 0 for a settled record.
+proc measure::final_period {periods {block 8} {still 0.0002} {bound 0.0005}} {
+    set periods [numbers $periods periods [expr {3 * $block}]]
+    if {![string is integer -strict $block] || $block < 2} {
+        error "block must be an integer of at least 2, got \"$block\""
+    }
+    set blocks {}
+    foreach first [list [expr {-3 * $block}] [expr {-2 * $block}] [expr {-$block}]] {
+        set from [expr {[llength $periods] + $first}]
+        lappend blocks [mean [lrange $periods $from [expr {$from + $block - 1}]]]
+    }
+    lassign $blocks first second last
+    set step1 [expr {$second - $first}]
+    set step2 [expr {$last - $second}]
+    if {abs($step2) <= $still * $last} {
+        return [list $last 0.0]
+    }
+    if {$step1 * $step2 <= 0 || abs($step2) >= abs($step1)} {
+        error [format "not settled: the last block moved by %.4f%% and the creep does not shrink" \
+                   [expr {$step2 / $last * 100}]]
+    }
+    set ratio [expr {$step2 / $step1}]
+    set rest [expr {$step2 * $ratio / (1.0 - $ratio)}]
+    if {abs($rest) > $bound * $last} {
+        error [format "not settled: %.4f%% of creep left after the record" [expr {$rest / $last * 100}]]
+    }
+    return [list [expr {$last + $rest}] [expr {abs($rest) / $last}]]
+}
+
 # AVERAGES
 
 proc measure::mean_over {times values t0 t1} {

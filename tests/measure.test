@@ -458,4 +458,62 @@ test worst-error-3 {garbled entry} -body {
     measure::worst {1 nan 2}
 } -returnCodes error -result {worst is not a finite number: "nan"}
 
+# FINAL PERIOD
+
+proc creep {count amplitude ratio} {
+    set periods {}
+    for {set n 0} {$n < $count} {incr n} {
+        lappend periods [expr {1e-6 * (1.0 + $amplitude * pow($ratio, $n))}]
+    }
+    return $periods
+}
+
+proc near {value expected {tolerance 1e-12}} {
+    return [expr {abs($value - $expected) <= $tolerance}]
+}
+
+test final-1 {a flat record is settled as it stands} -body {
+    measure::final_period [scaled 24 1.0]
+} -result {1e-6 0.0}
+
+test final-2 {a geometric creep from above ends at its limit} -body {
+    lassign [measure::final_period [creep 40 0.01 0.9]] final rest
+    list [near $final 1e-6 1e-15] [expr {$rest > 1e-5 && $rest < 5e-4}]
+} -result {1 1}
+
+test final-3 {the same creep from below, the other sign} -body {
+    lassign [measure::final_period [creep 40 -0.01 0.9]] final rest
+    list [near $final 1e-6 1e-15] [expr {$rest > 1e-5 && $rest < 5e-4}]
+} -result {1 1}
+
+test final-4 {the bound is the extrapolated part: twice the amplitude, twice the rest} -body {
+    set one [lindex [measure::final_period [creep 40 0.008 0.9]] 1]
+    set two [lindex [measure::final_period [creep 40 0.016 0.9]] 1]
+    near [expr {$two / $one}] 2.0 1e-3
+} -result 1
+
+test final-5 {a record that has settled within the limit needs no extrapolation} -body {
+    measure::final_period [concat [creep 16 0.01 0.5] [scaled 24 1.0]]
+} -result {1e-6 0.0}
+
+test final-error-1 {a slow creep leaves too much after the record} -body {
+    measure::final_period [creep 40 0.01 0.995]
+} -returnCodes error -match glob -result {not settled: *of creep left after the record}
+
+test final-error-2 {a creep that turns back cannot be extrapolated} -body {
+    measure::final_period [concat [scaled 8 1.0] [scaled 8 1.001] [scaled 8 1.0]]
+} -returnCodes error -match glob -result {not settled: the last block moved by*}
+
+test final-error-3 {a creep that grows cannot be extrapolated} -body {
+    measure::final_period [concat [scaled 8 1.0] [scaled 8 1.001] [scaled 8 1.003]]
+} -returnCodes error -match glob -result {not settled: the last block moved by*}
+
+test final-error-4 {fewer than three blocks} -body {
+    measure::final_period [scaled 23 1.0]
+} -returnCodes error -result {periods needs at least 24 values, got 23}
+
+test final-error-5 {garbled period} -body {
+    measure::final_period [concat [scaled 23 1.0] x]
+} -returnCodes error -result {periods is not a finite number: "x"}
+
 cleanupTests

@@ -19,6 +19,7 @@ C {opin.sym} -600 -360 0 0 {name=p12 lab=IB_CMP}
 C {opin.sym} -600 -320 0 0 {name=p13 lab=IB_INT}
 C {ipin.sym} -600 -280 0 0 {name=p14 lab=VREF}
 C {opin.sym} -600 -240 0 0 {name=p15 lab=VOK}
+C {ipin.sym} -600 -160 0 0 {name=p20 lab=FAST}
 T {PASS DEVICE AND CHARGING MIRROR} -20 -1000 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -800 0 0 {name=MPASS L=1 W=480 nf=24 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 -830 0 0 {name=l1 sig_type=std_logic lab=DEGP}
@@ -80,6 +81,12 @@ C {lab_pin.sym} 980 -800 0 0 {name=l37 sig_type=std_logic lab=BYP}
 C {lab_pin.sym} 1020 -770 0 0 {name=l38 sig_type=std_logic lab=GATEF}
 C {lab_pin.sym} 1020 -800 0 0 {name=l39 sig_type=std_logic lab=VSS}
 T {shorts Rf during BYP} 1050 -810 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 -560 0 0 {name=MFAST L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1020 -590 0 0 {name=l220 sig_type=std_logic lab=gf1}
+C {lab_pin.sym} 980 -560 0 0 {name=l221 sig_type=std_logic lab=FAST}
+C {lab_pin.sym} 1020 -530 0 0 {name=l222 sig_type=std_logic lab=GATEF}
+C {lab_pin.sym} 1020 -560 0 0 {name=l223 sig_type=std_logic lab=VSS}
+T {leaves RF1 alone for 16 cycles after the bypass, a corner near 40 kHz, so that Cf follows the end of the boost} 1050 -570 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 -800 0 0 {name=MCF1 L=20 W=40 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1320 -830 0 0 {name=l40 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1280 -800 0 0 {name=l41 sig_type=std_logic lab=GATEF}
@@ -146,6 +153,30 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 0 80 0 0 {name=RB3 L=102 model=res_high_po
 C {lab_pin.sym} 0 50 0 0 {name=l86 sig_type=std_logic lab=rb2}
 C {lab_pin.sym} 0 110 0 0 {name=l87 sig_type=std_logic lab=degb}
 C {lab_pin.sym} -20 80 0 0 {name=l88 sig_type=std_logic lab=VSS}
+T {OTA TAIL BOOST WHILE BYP} -20 400 0 0 0.4 0.4 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 560 0 0 {name=RBB L=102 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 0 530 0 0 {name=l200 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 0 590 0 0 {name=l201 sig_type=std_logic lab=degbb}
+C {lab_pin.sym} -20 560 0 0 {name=l202 sig_type=std_logic lab=VSS}
+T {a third of RB for three times the current} 30 550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 500 0 0 {name=MBB L=1 W=72 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 220 470 0 0 {name=l203 sig_type=std_logic lab=degbb}
+C {lab_pin.sym} 180 500 0 0 {name=l204 sig_type=std_logic lab=gbb}
+C {lab_pin.sym} 220 530 0 0 {name=l205 sig_type=std_logic lab=IB_VI}
+C {lab_pin.sym} 220 500 0 0 {name=l206 sig_type=std_logic lab=degbb}
+T {3 x MB1, so the vi_ota tail is four times larger and slews Cf in the first cycles} 250 490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 450 500 0 0 {name=MBG L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 470 470 0 0 {name=l207 sig_type=std_logic lab=GATEF}
+C {lab_pin.sym} 430 500 0 0 {name=l208 sig_type=std_logic lab=BYP}
+C {lab_pin.sym} 470 530 0 0 {name=l209 sig_type=std_logic lab=gbb}
+C {lab_pin.sym} 470 500 0 0 {name=l210 sig_type=std_logic lab=VSS}
+T {the boost gate is switched, not its drain, so its turn-off puts no charge on Cf} 500 490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 700 500 0 0 {name=MBGP L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 720 470 0 0 {name=l211 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 680 500 0 0 {name=l212 sig_type=std_logic lab=BYP}
+C {lab_pin.sym} 720 530 0 0 {name=l213 sig_type=std_logic lab=gbb}
+C {lab_pin.sym} 720 500 0 0 {name=l214 sig_type=std_logic lab=VDD}
+T {holds the boost off} 750 490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -100 0 0 {name=MB1 L=1 W=24 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 220 -130 0 0 {name=l89 sig_type=std_logic lab=degb}
 C {lab_pin.sym} 180 -100 0 0 {name=l90 sig_type=std_logic lab=GATEF}

@@ -41,13 +41,13 @@ C {lab_pin.sym} 0 170 0 0 {name=l18 sig_type=std_logic lab=VREFF}
 C {lab_pin.sym} 0 230 0 0 {name=l19 sig_type=std_logic lab=VSS}
 T {about 3 pF, corner near 50 kHz} 30 190 0 0 0.2 0.2 {}
 T {FIVE-TRANSISTOR OTA} 180 -600 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -300 0 0 {name=M3 L=10 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -300 0 0 {name=M3 L=10 W=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 320 -330 0 0 {name=l20 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 280 -300 0 0 {name=l21 sig_type=std_logic lab=dio}
 C {lab_pin.sym} 320 -270 0 0 {name=l22 sig_type=std_logic lab=dio}
 C {lab_pin.sym} 320 -300 0 0 {name=l23 sig_type=std_logic lab=VDD}
-T {long load puts dio near the pass gate level} 350 -310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -300 0 0 {name=M4 L=10 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {long load, wide enough to source the boosted tail when the gate must rise} 350 -310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -300 0 0 {name=M4 L=10 W=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 620 -330 0 0 {name=l24 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 580 -300 0 0 {name=l25 sig_type=std_logic lab=dio}
 C {lab_pin.sym} 620 -270 0 0 {name=l26 sig_type=std_logic lab=OUT}

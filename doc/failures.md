@@ -86,29 +86,48 @@ of 8.9 MHz, wider than the plan's 3.3 MHz. Two attempts so far:
 
 The row stays in `signoff/pending` with its figures.
 
-## Start-up from a supply ramp is still moving after 80 cycles (open)
+## Start-up: the converter slewed its gate line for tens of cycles
 
-The `startup` bench starts with every node at 0 V. At tt the internal VREF filter (about 9 us)
-charges while the converter starts, the start-up pull-down takes the pass gate below its
-final level, and the vi_ota then slews the gate line back, with the gate filter capacitor on
-it while the bypass lasts, at about 10 mV/us. When the bypass ends the gate filter holds a level
-that is still 50 mV off, and the period creeps by 0.1% a cycle 80 us after enable. The
-`startup_late` case (EN before VREF) creeps the same way, more slowly.
+The `startup` bench starts with every node at 0 V. The start-up pull-down took the pass gate
+below its final level, and the string node overshot to 0.93 V at ss_cold (VREF is 0.6 V). The
+vi_ota then had to pull the gate line back up with the gate filter capacitor on it while the
+bypass lasted, about 70 pF, and its pull-up was its PMOS mirror load (W = 1 um, L = 10 um),
+which runs out of gate drive near 0.6 uA at 1.62 V. The gate rose at about 9 mV/us, the
+bypass ended before it was done, and the charging current then crept on through the filter
+(`signoff sim` of the osc deck with the gate nodes saved, ss_cold: the period still grew by
+1.5% a cycle at cycle 16). The first post script took its final value from an 80 us record
+and reported 72 cycles at tt, which was wrong; it now checks that the last sixteen periods
+agree within 0.02% and reports a lower bound where they do not.
 
-The first post script took its final value from the last eight periods of an 80 us record and
-reported 72 cycles at tt. It now checks that the last sixteen periods agree within 0.02%, since a creep of a hundred cycles or more can move that little and still end 0.5% away. Where
-they do not, it prints one cycle more than the record holds after enable, a lower bound, and
-the records are 112 us long so that this bound is above 80 cycles at every corner. Not fixed
-yet: the pull-down must release earlier, and the bypass must last until the converter has
-settled.
+Fix, in three parts:
 
-## The V-to-I converter runs 40% high at tt and -20 C (open)
+- The vi_ota's mirror load is 3 um wide, so that it can source a larger tail.
+- A boost leg in `damclk_vi_mirror` (3 x MB1 with its own degeneration) feeds the vi_ota tail
+  while the bypass lasts, four times the normal tail. Its gate, not its drain, is switched,
+  because a drain switch threw the boost device into triode at turn-off and its gate
+  capacitance put about 1 mV onto Cf (a 0.28% step at the end of the bypass, ss_cold).
+- The vi_ota offset moves a little with its tail current, so the gate steps by about half a
+  millivolt when the boost ends. For the sixteen cycles after the bypass, `damclk_phase`
+  (FAST, cycle 16 to 32) shorts four of the five filter resistors, and Cf follows that step
+  with a 4 us time constant instead of 21 us. The whole filter then comes in without a step.
+
+Two attempts were dropped on the way. Rf cut to 85 kOhm settled well, but an AC check of the
+filter parts put its corner at 44 kHz, above the 10 kHz that the design review allows; Rf is
+500 kOhm and Cf about 41 pF at tt (5.1 pF a device at 1.2 V of gate drive), a corner near
+8 kHz. Ending the boost at cycle 8 inside the bypass left the converter to settle on its own
+tail on 70 pF, with a time constant near 11 us at tt, and the period crept by 0.36% over the
+fifteen cycles after that (osc bench at tt).
+
+## The V-to-I converter ran 40% high at tt and -20 C
 
 Found by the `drift` bench (+22.7% at -20 C) and confirmed with
-`signoff sim signoff/damclk.toml osc --corner tt --at temp=-20`: the frequency is 1.195 MHz and
-rc_err_pct is -14.4%. The string node sits near 0.9 V instead of VREF, with the pass gate at
-about 0.33 V. The start-up pull-down takes the gate that low, and with the gate filter bypassed
-the OTA bias (taken from the filtered gate line) grows with the gate drive, so the converter
-stays in this high-current state. The operating point of the `vi` bench at the same corner is
-right (5.02 uA at code 51), so the failure is in the large-signal start. It is not seen at the three
-locked corners. Not fixed yet; it needs the same start-up rework as above.
+`signoff sim signoff/damclk.toml osc --corner tt --at temp=-20`: the frequency was 1.195 MHz and
+rc_err_pct -14.4%. The string node sat near 0.9 V instead of VREF, with the pass gate at about
+0.33 V. The start-up pull-down took the gate that low, and the vi_ota could not pull it back up
+through its narrow mirror load while the gate filter capacitor hung on the gate, so the
+converter stayed in this high-current state. The operating point of the `vi` bench at the same
+corner was right (5.02 uA at code 51), so the failure was in the large-signal start.
+
+Fixed by the start-up rework above: with the wider load and the boosted tail the gate comes back
+from 0.33 V to 0.52 V within 6 us at tt and -20 C, and the `drift` bench at tt now gives +2.16%
+at -20 C and -3.25% at 85 C, the temperature coefficient of the resistor string.
