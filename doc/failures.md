@@ -96,8 +96,11 @@ which runs out of gate drive near 0.6 uA at 1.62 V. The gate rose at about 9 mV/
 bypass ended before it was done, and the charging current then crept on through the filter
 (`signoff sim` of the osc deck with the gate nodes saved, ss_cold: the period still grew by
 1.5% a cycle at cycle 16). The first post script took its final value from an 80 us record
-and reported 72 cycles at tt, which was wrong; it now checks that the last sixteen periods
-agree within 0.02% and reports a lower bound where they do not.
+and reported 72 cycles at tt, which was wrong. The post now takes the final value from the last
+three blocks of eight periods: where the last block still moves, the creep must shrink from
+block to block and leave less than 0.05% after the record, and the 0.5% band is narrowed by what
+is left. Otherwise the bench fails. A later version that printed a lower bound in that case was
+dropped, because a short record gave a bound under the limit, which the row took as met.
 
 Fix, in three parts:
 
