@@ -134,3 +134,18 @@ corner was right (5.02 uA at code 51), so the failure was in the large-signal st
 Fixed by the start-up rework above: with the wider load and the boosted tail the gate comes back
 from 0.33 V to 0.52 V within 6 us at tt and -20 C, and the `drift` bench at tt now gives +2.16%
 at -20 C and -3.25% at 85 C, the temperature coefficient of the resistor string.
+
+## The sign-off run did not fit in CI
+
+The first whole `signoff run` took 104 minutes on 8 cores here, and the CI run of the same
+commit did not finish within CI's 120 minutes. The benches had fixed records of 56 to 120 us,
+because the converter and the threshold loop were still moving after 80 cycles, and the trim
+search stepped the code on the fly without waiting for the gate filter.
+
+Fix: with the start-up rework above every start settles within the bypass, so the benches no
+longer run for fixed times. Each start runs until the bypass ends (a `stop when` on BYP) and then
+for a fixed count of cycles, at the mean period of the bypass: ten for `osc`, eleven for each
+level of `supply`, each code of `trimrange` and each temperature of `drift`, and twenty-eight for
+the two start-up benches, which need three blocks of eight periods after the settling. Each
+level, code or temperature is its own start from EN. The longest benches are listed first in
+`signoff/damclk.toml`.
