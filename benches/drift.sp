@@ -3,7 +3,7 @@
 .include ../spice/damclk_phase.spice
 .include ../spice/damclk.spice
 .include fixture.spice
-.param code=51 vth0=0.50
+.param code=51
 
 Vdd vdd 0 {vdd}
 Vdrv vdrv 0 {vdd}
@@ -11,8 +11,6 @@ Vref vref_src 0 0.6
 Rref vref_src vref 10k
 Ven en_src 0 pwl(0 0 20n 0 22n {vdd})
 xfix vdd vdrv vref en_src clk damclk_fixture
-
-.ic v(xfix.xdut.vth)={vth0} v(xfix.xdut.vg)=0
 
 .control
 

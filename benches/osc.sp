@@ -3,7 +3,7 @@
 .include ../spice/damclk_phase.spice
 .include ../spice/damclk.spice
 .include fixture.spice
-.param code=51 ten=20n vth0=0.50
+.param code=51 ten=20n
 
 Vdd vdd 0 {vdd}
 Vdrv vdrv 0 {vdd}
@@ -11,10 +11,6 @@ Vref vref_src 0 0.6
 Rref vref_src vref 10k
 Ven en_src 0 pwl(0 0 {ten} 0 {ten+2n} {vdd})
 xfix vdd vdrv vref en_src clk damclk_fixture
-
-* The threshold starts near its settled level, so that the run needs no long settling. The
-* preset acts only until EN rises.
-.ic v(xfix.xdut.vth)={vth0} v(xfix.xdut.vg)=0
 
 * this corner's own string at the code, and its own ramp node
 Vstr str_ref 0 0.6

@@ -4,7 +4,7 @@
 .include ../spice/damclk_phase.spice
 .include ../spice/damclk.spice
 .include fixture.spice
-.param code=51 vth0=0.50
+.param code=51
 
 * the corner's supply starts the deck and the bench sets the three levels
 Vdd vdd 0 {vdd}
@@ -13,7 +13,6 @@ Vref vref_src 0 0.6
 Rref vref_src vref 10k
 Ven en_src 0 pwl(0 0 20n 0 22n 1.62)
 xfix vdd vdrv vref en_src clk damclk_fixture
-.ic v(xfix.xdut.vth)={vth0} v(xfix.xdut.vg)=0
 
 .control
 

@@ -31,7 +31,6 @@ Vref vref_src 0 0.6
 Rref vref_src vref 10k
 Ven en_src 0 pwl(0 0 20n 0 22n {vdd})
 xfix vdd vdrv vref en_src clk damclk_fixture
-.ic v(xfix.xdut.vth)=0.50 v(xfix.xdut.vg)=0
 .end"
 close $channel
 

@@ -149,3 +149,15 @@ level of `supply`, each code of `trimrange` and each temperature of `drift`, and
 the two start-up benches, which need three blocks of eight periods after the settling. Each
 level, code or temperature is its own start from EN. The longest benches are listed first in
 `signoff/damclk.toml`.
+
+## Bench: a threshold preset in the deck pulled VREF down
+
+The `osc`, `supply`, `trimrange`, `drift` and `trim` decks set `.ic` on the threshold node to
+0.50 V, from the time when the threshold loop was slow. While EN is low, `damclk_integ` holds the
+threshold at VREF through its preset switch, so the operating point put the `.ic` source
+against VREF through that switch and the 10 kOhm source resistance. VREF started at 0.53 V at
+ff_hot, the filtered reference inside the vi_ota recovered over about 15 us, and the period
+crept by 1.4% over fifty cycles (osc deck at ff_hot with the internal nodes saved). The trim
+search at ff was misled by the same creep and returned code 120, 0.97% low.
+
+Fix: the decks set no initial condition; the preset and the bypass settle the threshold.
