@@ -13,14 +13,14 @@ to within the two OTA offsets, which the 7-bit trim absorbs.
 ```
 VREF -> filter -+-> vi_ota -> pass device + Rdeg(code) -> trim string R(code) -> VSS
                 |              | start-up pull-down, VREF detect
-                |              +-> gate filter (bypassed at start) -> charging mirror 1:1
+                |              +-> gate filter (bypassed, then fast, at start) -> charging mirror 1:1
                 |                                                          | I
                 |                        +-------- ramp A --------+--------+
                 |                        +-------- ramp B --------+
                 |                               | mux               | Cs charge
                 +-> Cs bottom plates           cmp             integ_ota + Cint + CL
                                                 |                    | threshold
-                                          phase logic -> switch phases, CLK, bypass counter
+                                          phase logic -> switch phases, CLK, bypass and fast-filter counter
 ```
 
 ## Results

@@ -161,3 +161,13 @@ crept by 1.4% over fifty cycles (osc deck at ff_hot with the internal nodes save
 search at ff was misled by the same creep and returned code 120, 0.97% low.
 
 Fix: the decks set no initial condition; the preset and the bypass settle the threshold.
+
+## Slow frequency drift at the ff process (open)
+
+At the ff process the frequency keeps falling slowly for tens of microseconds after a start. In
+the `trim` bench at ff (27 C, 1.8 V) code 120 read 1.0015 MHz in the search and 0.9903 MHz
+about 50 us later, and the search returned that code 0.97% low. In a 44 us run at ff_hot with
+the internal nodes saved, the pass gate, the filtered gate and the filtered reference were
+steady after 18 us while the threshold still rose by 1.6 mV, so the threshold loop was still
+integrating an error. That run still had the old threshold initial condition; the cause is not
+found yet, and the trim row is listed.
