@@ -26,37 +26,34 @@ VREF -> filter -+-> vi_ota -> pass device + Rdeg(code) -> trim string R(code) ->
 ## Results
 
 Every figure below is from the schematic with junction areas and estimated wire loads (no block
-is drawn yet) and from `signoff sim signoff/damclk.toml BENCH --corner CORNER` runs of
-2026-12-25, one bench at one corner; the eight mismatch samples are from a whole `signoff run`
-of the same day that was stopped after its osc bench. Jitter figures are estimates from .noise
-and kT/C terms.
+is drawn yet) and from one CI run of 2026-12-25 (`.ci/run` on a clean clone, which ends in
+`signoff run signoff/damclk.toml`), which tested commit 3718112. It ended SIGNOFF FAIL only
+because the pending list still held trim_range_up, which that run showed met at every corner;
+the row was then removed, and nothing else changed but text. Jitter figures are estimates from
+.noise and kT/C terms.
 
 | row | limit | tt | ss_cold | ff_hot | met |
 |---|---|---|---|---|---|
-| function_tt (osc.freq_mhz) | 0.95 to 1.05 MHz | 0.991 | | | yes |
-| function_mismatch, 8 samples | 0.95 to 1.05 MHz | 0.980 to 1.005 | | | yes |
-| function (osc.rc_err_pct) | -5 to 5 % | 1.13 | -2.20 | 3.45 | yes |
-| supply_current (osc.idd_ua) | at most 20 uA | 19.79 | | | yes |
-| trim_range_down | at least 20 % | 22.8 | 29.6 | 20.5 | yes |
-| trim_range_up | at least 20 % | 22.8 | 11.1 | 25.2 | no |
-| trim (trim.freq_err_pct) | -0.4 to 0.4 % | -0.01 | 0.32 | -0.87 | no |
-| supply (supply.shift_pct) | -0.5 to 0.5 % | -0.84 | -7.09 | 2.12 | no |
+| function_tt (osc.freq_mhz) | 0.95 to 1.05 MHz | 0.994 | | | yes |
+| function_mismatch, 8 samples | 0.95 to 1.05 MHz | 0.982 to 1.012 | | | yes |
+| function (osc.rc_err_pct) | -5 to 5 % | 0.80 | 4.25 | 0.65 | yes |
+| supply_current (osc.idd_ua) | at most 20 uA | 19.84 | | | yes |
+| trim_range_down | at least 20 % | 26.0 | 25.5 | 26.1 | yes |
+| trim_range_up | at least 20 % | 31.0 | 29.9 | 30.1 | yes |
+| trim (trim.freq_err_pct) | -0.4 to 0.4 % | -0.07 | 0.34 | -0.97 | no |
+| supply (supply.shift_pct) | -0.5 to 0.5 % | -0.89 | -2.72 | -0.92 | no |
 | jitter (estimate) | at most 150 ppm | 156 | 137 | 202 | no |
 | integrator_pm | at least 60 deg | 86.3 | 86.7 | 85.9 | yes |
-| vi_pm | at least 60 deg | 89.8 | 89.7 | 89.9 | yes |
-| startup | at most 80 cycles | 115, a lower bound | 92, a lower bound | 132, a lower bound | no |
+| vi_pm | at least 60 deg | 89.3 | 88.9 | 90.2 | yes |
+| startup | at most 80 cycles | 14 | 15 | 11 | yes |
 | trim_dnl (own row) | at most 0.5 LSB | 0.019 | 0.034 | 0.155 | yes |
-| startup_vref_late (own row) | at most 80 cycles | 98 | 80, a lower bound | 123 | no |
+| startup_vref_late (own row) | at most 80 cycles | 19 | 15 | 7 | yes |
+| temp_drift (stretch, tt) | -1 to 1 % | +2.18 at -20 C, -3.27 at 85 C | | | no |
 | model, logic, flow rows | | not built | | | no |
 
-The supply figure at ss_cold, the trim-range figures at tt and the startup figures are from the
-final CI run of the same day (`.ci/run` on a clean clone). The startup_vref_late figures are
-from 105 us records, made before the records were 112 us long and the settling test was
-tightened; the frequency still moved at the end of each of them.
-A blank cell was not run at that corner one bench at a time. The whole `signoff run` in CI
-gives every figure at every corner, in `spec/table.md`. Rows not met or not built are listed,
-with their reasons, in `signoff/pending`, and the design failures met on the way are in
-`doc/failures.md`.
+The trim corners run at 1.8 V and 27 C, as the row asks. A blank cell is a row that the
+specification sets at tt only. Rows not met or not built are listed, with their reasons, in
+`signoff/pending`, and the design failures met on the way are in `doc/failures.md`.
 
 ## Commands
 
@@ -64,8 +61,9 @@ with their reasons, in `signoff/pending`, and the design failures met on the way
     make test     # the measurement tests, then signoff run on each configuration in signoff/
 
 `make test` is the project's test command, and `.ci/run` calls it. A whole `signoff run` runs
-every bench at tt, ss_cold and ff_hot and takes about an hour on 8 cores; the trim search and
-the start-up runs are the longest.
+every bench at tt, ss_cold and ff_hot, and the CI run of 2026-12-25 took 65 minutes on
+8 cores; the trim search and the three starts of `supply`, `trimrange` and `drift` are the
+longest runs.
 
 ## Tools
 

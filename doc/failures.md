@@ -148,7 +148,7 @@ for a fixed count of cycles, at the mean period of the bypass: ten for `osc`, el
 level of `supply`, each code of `trimrange` and each temperature of `drift`, and twenty-eight for
 the two start-up benches, which need three blocks of eight periods after the settling. Each
 level, code or temperature is its own start from EN. The longest benches are listed first in
-`signoff/damclk.toml`.
+`signoff/damclk.toml`. The CI run of 2026-12-25 took 65 minutes on 8 cores.
 
 ## Bench: a threshold preset in the deck pulled VREF down
 
@@ -157,10 +157,11 @@ The `osc`, `supply`, `trimrange`, `drift` and `trim` decks set `.ic` on the thre
 threshold at VREF through its preset switch, so the operating point put the `.ic` source
 against VREF through that switch and the 10 kOhm source resistance. VREF started at 0.53 V at
 ff_hot, the filtered reference inside the vi_ota recovered over about 15 us, and the period
-crept by 1.4% over fifty cycles (osc deck at ff_hot with the internal nodes saved). The trim
-search at ff was misled by the same creep and returned code 120, 0.97% low.
+crept by 1.4% over fifty cycles (osc deck at ff_hot with the internal nodes saved).
 
-Fix: the decks set no initial condition; the preset and the bypass settle the threshold.
+Fix: the decks set no initial condition; the preset and the bypass settle the threshold. In
+the CI run of 2026-12-25 the osc bench at ff_hot still creeps, by about 0.3% over the last
+fifteen cycles, which is the drift below.
 
 ## Slow frequency drift at the ff process (open)
 
@@ -169,5 +170,5 @@ the `trim` bench at ff (27 C, 1.8 V) code 120 read 1.0015 MHz in the search and 
 about 50 us later, and the search returned that code 0.97% low. In a 44 us run at ff_hot with
 the internal nodes saved, the pass gate, the filtered gate and the filtered reference were
 steady after 18 us while the threshold still rose by 1.6 mV, so the threshold loop was still
-integrating an error. That run still had the old threshold initial condition; the cause is not
-found yet, and the trim row is listed.
+integrating an error. That run still had the old threshold initial condition, but the trim
+bench has none and drifts all the same. The cause is not found yet, and the trim row is listed.
