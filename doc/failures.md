@@ -147,8 +147,8 @@ longer run for fixed times. Each start runs until the bypass ends (a `stop when`
 for a fixed count of cycles, at the mean period of the bypass: ten for `osc`, eleven for each
 level of `supply`, each code of `trimrange` and each temperature of `drift`, and twenty-eight for
 the two start-up benches, which need three blocks of eight periods after the settling. Each
-level, code or temperature is its own start from EN. The longest benches are listed first in
-`signoff/damclk.toml`. The CI run of 2026-12-25 took 65 minutes on 8 cores.
+level, code or temperature is its own start from EN. The CI run of 2026-12-25 took 65 minutes on
+8 cores.
 
 ## Bench: a threshold preset in the deck pulled VREF down
 
