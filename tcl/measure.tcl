@@ -348,3 +348,138 @@ proc measure::worst {values {mode abs}} {
     }
     return [list [lindex $values $index] $index]
 }
+
+# JITTER LINES
+# Period jitter of the relaxation oscillator, as a fraction of the period in ppm. Each half
+# period runs from reset to the threshold with slope s, so a period is the sum of two threshold
+# samples T/2 apart over s, and every voltage line is divided by s T.
+
+# Weights on a density at frequency f. Past 20/T the lobes are replaced by their mean, so the
+# sparse points of a .noise sweep do not land on nulls or peaks.
+proc measure::charge_weight {f period} {
+    set x [expr {acos(-1) * $f * $period}]
+    if {$x == 0} {
+        return [expr {$period * $period}]
+    }
+    if {$f * $period > 20} {
+        return [expr {$period * $period / (2 * $x * $x)}]
+    }
+    return [expr {($period * sin($x) / $x) ** 2}]
+}
+
+proc measure::threshold_weight {f period} {
+    if {$f * $period > 20} {
+        return 2.0
+    }
+    return [expr {4 * cos(acos(-1) * $f * $period / 2) ** 2}]
+}
+
+# Integrates density^2 * weight over f1 to f2. The density runs log-log between the points of
+# the sweep and the weight is taken exactly on sub-steps of at most 1/(40 T) below 20/T.
+proc measure::weighted_power {freqs density unit weight period f1 f2} {
+    same_length $freqs $density weighted_power
+    set freqs [numbers $freqs frequency 2]
+    set density [numbers $density density 2]
+    set period [number $period period]
+    set f1 [number $f1 "lower frequency"]
+    set f2 [number $f2 "upper frequency"]
+    if {$period <= 0} {
+        error "weighted_power needs a positive period, got $period"
+    }
+    if {$weight ni {charge threshold}} {
+        error "weight must be charge or threshold, got \"$weight\""
+    }
+    switch -- $unit {
+        A/rtHz - V/rtHz { set power [lmap value $density {expr {$value * $value}}] }
+        A^2/Hz - V^2/Hz { set power $density }
+        default { error "unit must be A/rtHz, V/rtHz, A^2/Hz or V^2/Hz, got \"$unit\"" }
+    }
+    psd_check $freqs $density $f1 $f2 loglog
+
+    set total 0.0
+    set step_limit [expr {1.0 / (40 * $period)}]
+    foreach fa [lrange $freqs 0 end-1] fb [lrange $freqs 1 end] \
+            pa [lrange $power 0 end-1] pb [lrange $power 1 end] {
+        set low [expr {max($fa, $f1)}]
+        set high [expr {min($fb, $f2)}]
+        if {$high <= $low} continue
+        set steps 8
+        if {$low * $period < 20} {
+            set steps [expr {max(8, int(ceil((min($high, 20 / $period) - $low) / $step_limit)))}]
+        }
+        set width [expr {($high - $low) / $steps}]
+        set previous {}
+        for {set i 0} {$i <= $steps} {incr i} {
+            set f [expr {$low + $i * $width}]
+            set value [expr {[psd_point loglog $fa $pa $fb $pb $f] * [${weight}_weight $f $period]}]
+            if {$previous ne {}} {
+                set total [expr {$total + $width * ($previous + $value) / 2}]
+            }
+            set previous $value
+        }
+    }
+    return $total
+}
+
+# Charging current: the charge over one period against Q = I T.
+proc measure::charge_line_ppm {freqs density period current f1 f2} {
+    set current [number $current current]
+    if {$current <= 0} {
+        error "charge line needs a positive current, got $current"
+    }
+    set power [weighted_power $freqs $density A/rtHz charge $period $f1 $f2]
+    return [expr {1e6 * sqrt($power) / ($current * $period)}]
+}
+
+# Threshold noise: two samples T/2 apart, 4 cos^2(pi f T / 2), so slow noise counts twice.
+proc measure::threshold_line_ppm {freqs density period slope f1 f2} {
+    set slope [positive_slope $slope]
+    set power [weighted_power $freqs $density V/rtHz threshold $period $f1 $f2]
+    return [expr {1e6 * sqrt($power) / ($slope * $period)}]
+}
+
+# Comparator: two independent crossings a period. The input noise counts over its band, from
+# the threshold loop's bandwidth up to 1/(2 td). The output's rms noise at its trip point over
+# the output's slope there adds the noise that acts on the delay.
+proc measure::comparator_line_ppm {freqs density period slope f_loop td {output_rms 0} {output_slope 1}} {
+    set slope [positive_slope $slope]
+    set td [number $td delay]
+    if {$td <= 0} {
+        error "comparator line needs a positive delay, got $td"
+    }
+    set output_rms [number $output_rms "output noise"]
+    set output_slope [number $output_slope "output slope"]
+    if {$output_rms < 0 || $output_slope <= 0} {
+        error "comparator line needs a non-negative output noise and a positive output slope"
+    }
+    set band [expr {1.0 / (2 * $td)}]
+    set input [integrate_psd $freqs $density $f_loop $band V/rtHz loglog]
+    set edge [expr {hypot($input / $slope, $output_rms / $output_slope)}]
+    return [expr {1e6 * sqrt(2) * $edge / $period}]
+}
+
+# Reset of each ramp's start level, two ramps a period.
+proc measure::reset_line_ppm {kt cnode period slope} {
+    set slope [positive_slope $slope]
+    return [expr {1e6 * sqrt(2 * $kt / $cnode) / ($slope * $period)}]
+}
+
+# Threshold loop: two kT/Cs samples a half period, of which the loop keeps k/(2 - k), with
+# successive peaks correlated by 1 - k.
+proc measure::loop_line_ppm {kt cs cint period slope} {
+    set slope [positive_slope $slope]
+    set k [expr {$cs / $cint}]
+    if {$k <= 0 || $k >= 2} {
+        error "loop gain k = Cs/Cint must lie between 0 and 2, got $k"
+    }
+    set sample [expr {sqrt(2 * $kt / $cs * $k / (2 - $k))}]
+    return [expr {1e6 * sqrt(2 * (2 - $k)) * $sample / ($slope * $period)}]
+}
+
+proc measure::positive_slope {slope} {
+    set slope [number $slope slope]
+    if {$slope <= 0} {
+        error "the ramp slope must be positive, got $slope"
+    }
+    return $slope
+}

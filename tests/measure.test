@@ -516,4 +516,112 @@ test final-error-5 {garbled period} -body {
     measure::final_period [concat [scaled 23 1.0] x]
 } -returnCodes error -result {periods is not a finite number: "x"}
 
+# JITTER LINES
+
+# a flat density from 10 Hz to 100 MHz, and a narrow tone of a given rms at f with steep edges
+proc flat_density {level} {
+    return [list {10 1e8} [list $level $level]]
+}
+
+proc tone {f rms {floor 1e-18}} {
+    set width [expr {$f * 1e-3}]
+    set edge [expr {$width * 1e-6}]
+    set freqs [list 10 [expr {$f - $width / 2 - $edge}] [expr {$f - $width / 2}] \
+                   [expr {$f + $width / 2}] [expr {$f + $width / 2 + $edge}] 1e8]
+    set level [expr {$rms / sqrt($width)}]
+    return [list $freqs [list $floor $floor $level $level $floor $floor]]
+}
+
+proc near_fraction {actual expected tolerance} {
+    expr {abs($actual - $expected) <= $tolerance * abs($expected)}
+}
+
+test jitter-charge-1 {white current: charge variance S T / 2 over one period} -body {
+    lassign [flat_density 1e-12] freqs density
+    set ppm [measure::charge_line_ppm $freqs $density 1e-6 4.8e-6 10 1e8]
+    near_fraction $ppm [expr {1e6 * 1e-12 * sqrt(0.5e-6) / 4.8e-12}] 0.01
+} -result 1
+
+test jitter-charge-2 {slow current noise moves the period one for one} -body {
+    lassign [tone 100 48e-9] freqs density
+    near_fraction [measure::charge_line_ppm $freqs $density 1e-6 4.8e-6 10 1e8] 1e4 0.01
+} -result 1
+
+test jitter-charge-3 {a tone at 1/T integrates to nothing over the period} -body {
+    lassign [tone 1e6 48e-9] freqs density
+    expr {[measure::charge_line_ppm $freqs $density 1e-6 4.8e-6 10 1e8] < 20}
+} -result 1
+
+test jitter-threshold-1 {slow threshold noise is an offset: 2 v over s T} -body {
+    lassign [tone 100 1e-3] freqs density
+    set ppm [measure::threshold_line_ppm $freqs $density 1e-6 1.2e6 10 1e8]
+    near_fraction $ppm [expr {1e6 * 2 * 1e-3 / 1.2}] 0.01
+} -result 1
+
+test jitter-threshold-2 {samples T/2 apart: a tone at 1/T cancels, at 2/T it adds} -body {
+    lassign [tone 1e6 1e-3] freqs density
+    set cancel [measure::threshold_line_ppm $freqs $density 1e-6 1.2e6 10 1e8]
+    lassign [tone 2e6 1e-3] freqs density
+    set add [measure::threshold_line_ppm $freqs $density 1e-6 1.2e6 10 1e8]
+    list [expr {$cancel < 5}] [near_fraction $add [expr {1e6 * 2 * 1e-3 / 1.2}] 0.02]
+} -result {1 1}
+
+test jitter-threshold-3 {white threshold noise: 2 S B over a whole number of 1/T} -body {
+    lassign [flat_density 100e-9] freqs density
+    set ppm [measure::threshold_line_ppm $freqs $density 1e-6 1.2e6 10 1e7]
+    near_fraction $ppm [expr {1e6 * sqrt(2 * 1e-14 * (1e7 - 10)) / 1.2}] 0.01
+} -result 1
+
+test jitter-threshold-4 {the lower limit of the integration counts} -body {
+    lassign [tone 100 1e-3] freqs density
+    expr {[measure::threshold_line_ppm $freqs $density 1e-6 1.2e6 1000 1e8] < 1}
+} -result 1
+
+test jitter-comparator-1 {25 nV/rtHz over 20 kHz to 1/(2 td) with td 150 ns} -body {
+    lassign [flat_density 25e-9] freqs density
+    set ppm [measure::comparator_line_ppm $freqs $density 1e-6 1.2e6 20e3 150e-9]
+    near_fraction $ppm [expr {1e6 * sqrt(2) * 25e-9 * sqrt(1e7 / 3 - 20e3) / 1.2}] 1e-3
+} -result 1
+
+test jitter-comparator-2 {output noise over its slope adds in power} -body {
+    lassign [flat_density 1e-15] freqs density
+    set ppm [measure::comparator_line_ppm $freqs $density 1e-6 1.2e6 20e3 150e-9 1e-3 1e7]
+    near_fraction $ppm [expr {1e6 * sqrt(2) * 1e-10 / 1e-6}] 1e-3
+} -result 1
+
+test jitter-reset-1 {kT/C of 4.5 pF at 300 K, two ramps} -body {
+    set kt [expr {1.380649e-23 * 300}]
+    near_fraction [measure::reset_line_ppm $kt 4.5e-12 1e-6 1.2e6] \
+        [expr {1e6 * sqrt(2 * $kt / 4.5e-12) / 1.2}] 1e-9
+} -result 1
+
+test jitter-loop-1 {k = 1/24: the loop keeps k/(2 - k) of two samples} -body {
+    set kt [expr {1.380649e-23 * 300}]
+    set k [expr {0.5 / 12.0}]
+    set expected [expr {1e6 * sqrt(2 * (2 - $k)) * sqrt(2 * $kt / 0.5e-12 * $k / (2 - $k)) / 1.2}]
+    near_fraction [measure::loop_line_ppm $kt 0.5e-12 12e-12 1e-6 1.2e6] $expected 1e-9
+} -result 1
+
+test jitter-error-1 {negative slope} -body {
+    lassign [flat_density 1e-9] freqs density
+    measure::threshold_line_ppm $freqs $density 1e-6 -1.2e6 10 1e8
+} -returnCodes error -result {the ramp slope must be positive, got -1200000.0}
+
+test jitter-error-2 {band below the spectrum} -body {
+    lassign [flat_density 1e-9] freqs density
+    measure::threshold_line_ppm $freqs $density 1e-6 1.2e6 1 1e8
+} -returnCodes error -match glob -result {band 1.0 to * is empty or outside the spectrum}
+
+test jitter-error-3 {garbled density} -body {
+    measure::charge_line_ppm {10 1e8} {1e-12 nan} 1e-6 4.8e-6 10 1e8
+} -returnCodes error -result {density is not a finite number: "nan"}
+
+test jitter-error-4 {unknown weight} -body {
+    measure::weighted_power {10 1e8} {1 1} V/rtHz difference 1e-6 10 1e8
+} -returnCodes error -result {weight must be charge or threshold, got "difference"}
+
+test jitter-error-5 {loop gain out of range} -body {
+    measure::loop_line_ppm 4e-21 1e-12 0.4e-12 1e-6 1.2e6
+} -returnCodes error -match glob -result {loop gain k = Cs/Cint must lie between 0 and 2*}
+
 cleanupTests
