@@ -6,7 +6,10 @@ NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist test unit signoff clean
+CROSSINGS := ss_cold_high_supply ff_hot_low_supply ff_hot_passives_high ss_cold_passives_low ss_hot ff_cold
+BLOCK_BENCHES := cmp integ vi track
+
+.PHONY: all netlist test unit signoff crossings clean
 
 all: netlist
 	signoff sim signoff/damclk.toml osc --corner tt --samples 0
@@ -29,6 +32,17 @@ signoff: netlist
 	@for c in $(CONFIGS); do signoff run $$c || exit 1; done
 
 test: netlist unit signoff
+
+# each block's shortest bench at the crossings of the corner ranges, outside CI; every run's
+# rows go into build/crossings/summary.txt
+crossings: netlist
+	@mkdir -p build/crossings
+	@echo $(BLOCK_BENCHES) | tr ' ' '\n' | xargs -P 4 -I BENCH sh -c \
+	  'for c in $(CROSSINGS); do signoff sim crossings/damclk_crossings.toml BENCH --corner $$c \
+	    --samples 0 > build/crossings/BENCH.$$c.log 2>&1; echo "BENCH $$c exit $$?"; done'
+	@for f in build/crossings/*.log; do echo "== $$f"; grep -E "^row |^[a-z_]+ [a-z_]+: " $$f; done \
+	  > build/crossings/summary.txt
+	@cat build/crossings/summary.txt
 
 clean:
 	rm -rf build spec

@@ -224,6 +224,39 @@ proc measure::final_period {periods {block 8} {still 0.0002} {bound 0.0005}} {
     return [list [expr {$last + $rest}] [expr {abs($rest) / $last}]]
 }
 
+# Frequency in two windows of $count periods, the first from the first edge after $from and the
+# second $gap periods later. Returns the later window's frequency and the relative difference;
+# windows that differ by more than $tolerance are an unsettled record and an error.
+proc measure::settled_frequency {edges from count gap tolerance} {
+    set edges [numbers $edges edges 2]
+    increasing $edges edges
+    set from [number $from "window start"]
+    set tolerance [number $tolerance tolerance]
+    foreach {value name} [list $count count $gap gap] {
+        if {![string is integer -strict $value] || $value < 1} {
+            error "$name must be a positive integer, got \"$value\""
+        }
+    }
+    if {$gap < $count} {
+        error "windows overlap: gap $gap is less than count $count"
+    }
+    set first [lsearch -real -sorted -bisect $edges $from]
+    if {$first < 0 || [lindex $edges $first] < $from} {
+        incr first
+    }
+    set last [expr {$first + $gap + $count}]
+    if {$last >= [llength $edges]} {
+        error "record too short: [expr {[llength $edges] - $first}] edges after $from, need [expr {$gap + $count + 1}]"
+    }
+    set early [expr {$count / ([lindex $edges [expr {$first + $count}]] - [lindex $edges $first])}]
+    set later [expr {$count / ([lindex $edges $last] - [lindex $edges [expr {$first + $gap}]])}]
+    set difference [expr {$later / $early - 1}]
+    if {abs($difference) > $tolerance} {
+        error [format "not settled: windows %d periods apart differ by %.4f%%" $gap [expr {$difference * 100}]]
+    }
+    return [list $later $difference]
+}
+
 # AVERAGES
 
 proc measure::mean_over {times values t0 t1} {

@@ -290,6 +290,37 @@ test settle-error-1 {record too short for the tail} -body {
     measure::settle_cycles [edges_from 1e-6 [scaled 8 1.0]] 0 0.01
 } -returnCodes error -result {record too short: 8 periods after enable, need 9}
 
+# TWO WINDOWS
+
+test windows-1 {a steady clock: the later window and no difference} -body {
+    lassign [measure::settled_frequency [edges_from 0 [scaled 40 1.0]] 2e-6 4 20 5e-4] f d
+    list [close_to $f 1e6 1e-9] [expr {abs($d) < 1e-12}]
+} -result {ok 1}
+
+test windows-2 {a creep of 0.02 percent between the windows passes} -body {
+    set edges [edges_from 0 [concat [scaled 20 1.0] [scaled 10 0.9998]]]
+    lassign [measure::settled_frequency $edges 0 4 20 5e-4] f d
+    list [close_to $f [expr {1e6 / 0.9998}] 1e-9] [close_to $d [expr {1 / 0.9998 - 1}] 1e-6]
+} -result {ok ok}
+
+test windows-3 {the first window starts at the first edge after the given time} -body {
+    set edges [edges_from 0 [concat [scaled 3 2.0] [scaled 30 1.0]]]
+    close_to [lindex [measure::settled_frequency $edges 5.5e-6 4 20 5e-4] 0] 1e6 1e-9
+} -result ok
+
+test windows-error-1 {a creep of 0.1 percent fails} -body {
+    set edges [edges_from 0 [concat [scaled 20 1.0] [scaled 10 1.001]]]
+    measure::settled_frequency $edges 0 4 20 5e-4
+} -returnCodes error -result {not settled: windows 20 periods apart differ by -0.0999%}
+
+test windows-error-2 {a record that ends inside the second window} -body {
+    measure::settled_frequency [edges_from 0 [scaled 25 1.0]] 2e-6 4 20 5e-4
+} -returnCodes error -result {record too short: 24 edges after 2e-6, need 25}
+
+test windows-error-3 {overlapping windows are refused} -body {
+    measure::settled_frequency [edges_from 0 [scaled 40 1.0]] 0 4 2 5e-4
+} -returnCodes error -result {windows overlap: gap 2 is less than count 4}
+
 test settle-error-2 {alternating periods never settle} -body {
     set periods {}
     for {set i 0} {$i < 40} {incr i} {

@@ -1,0 +1,221 @@
+# Whole-circuit runs for the command benches: the string's law, the corner's code and one start
+# of the macro in its fixture, read after the fast-filter span.
+namespace eval circuit {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable dir .
+    variable vdd 1.8
+    variable period 1e-6
+}
+source [file join $circuit::root tcl measure.tcl]
+
+proc circuit::setup {bench} {
+    variable dir
+    variable vdd
+    global env
+    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_TEMP} {
+        if {![info exists env($name)]} {
+            error "$name is not set; the $bench bench runs under signoff"
+        }
+    }
+    set dir $env(SIGNOFF_DIR)
+    set vdd [measure::number $env(SIGNOFF_VDD) SIGNOFF_VDD]
+}
+
+# Decks are written into the run folder and run there, several at once where a bench asks for
+# it, each ngspice on one thread. A deck that stops early fails the bench.
+proc circuit::write {name text} {
+    variable dir
+    global env
+    set channel [open [file join $dir $name.sp] w]
+    puts $channel "* damclk $name"
+    puts $channel ".include $env(SIGNOFF_HEADER)"
+    puts $channel ".include $env(SIGNOFF_NETLIST)"
+    puts $channel $text
+    close $channel
+}
+
+proc circuit::run {names} {
+    variable dir
+    set script {cd "$1" && shift && for name in "$@"; do ngspice -b "$name.sp" > "$name.log" 2>&1 & done; wait}
+    if {[catch {exec sh -c $script sh $dir {*}$names} message]} {
+        error "ngspice failed on $names: $message"
+    }
+    set logs {}
+    foreach name $names {
+        set channel [open [file join $dir $name.log]]
+        set output [read $channel]
+        close $channel
+        if {[regexp -line {^(Error|.*[Ss]imulation interrupted|.*failed!).*$} $output line]} {
+            error "$name: $line"
+        }
+        if {![string match "*Simulation executed*" $output] && ![regexp {Total analysis time} $output]} {
+            error "$name: ngspice ended without finishing its analyses"
+        }
+        lappend logs $output
+    }
+    return $logs
+}
+
+proc circuit::simulate {name text} {
+    write $name $text
+    return [lindex [run [list $name]] 0]
+}
+
+proc circuit::figure {output name} {
+    if {![regexp -line "^$name = (\\S+)\\s*$" $output -> value]} {
+        error "no figure $name in the log"
+    }
+    return [measure::number $value $name]
+}
+
+# STRING LAW
+# The string is held at VREF and its bits come from one code source, so a single DC sweep gives
+# R at every code. A spare ramp charged by a known current gives the timing node's capacitance.
+proc circuit::string_law {} {
+    variable dir
+    set bits {}
+    for {set bit 0} {$bit < 7} {incr bit} {
+        set low [expr {1 << $bit}]
+        set high [expr {2 << $bit}]
+        append bits "Bt$bit t$bit 0 v = {vdd}*(floor((v(code)+0.25)/$low) - 2*floor((v(code)+0.25)/$high))\n"
+        append bits "Btb$bit tb$bit 0 v = {vdd} - v(t$bit)\n"
+    }
+    set output [simulate string "
+Vdrv vdrv 0 {vdd}
+Vref vref 0 0.6
+Vcode code 0 0
+$bits
+Vstr str 0 0.6
+xstring vdrv 0 str degp dego t0 t1 t2 t3 t4 t5 t6 tb0 tb1 tb2 tb3 tb4 tb5 tb6 damclk_trim_res
+Rdegp degp 0 1meg
+Rdego dego 0 1meg
+
+Iramp vdrv ichg 4.9u
+Vrst rst 0 pwl(0 {vdd} 0.2u {vdd} 0.202u 0)
+xramp 0 ichg vref 0 cmpin rst vdrv 0 0 0 0 damclk_ramp
+.control
+dc vcode 0 127 1
+let r = -0.6/i(vstr)
+wrdata string.txt r
+tran 1n 1u 0 1n
+meas tran ta when v(xramp.ramp)=0.1 rise=1
+meas tran tb when v(xramp.ramp)=0.5 rise=1
+let cnode = 4.9e-6*(tb - ta)/0.4
+echo \"cnode = \$&cnode\"
+.endc
+.end
+"]
+    lassign [measure::read_vectors [file join $dir string.txt] 1] codes resistance
+    if {[llength $codes] != 128} {
+        error "string sweep gave [llength $codes] codes, not 128"
+    }
+    set expected 0
+    foreach code $codes {
+        if {$code != $expected} {
+            error "string sweep gave code $code where $expected was due"
+        }
+        incr expected
+    }
+    set cnode [figure $output cnode]
+    if {$cnode <= 0 || [tcl::mathfunc::min {*}$resistance] <= 0} {
+        error "string law out of range: Cnode $cnode"
+    }
+    return [dict create r $resistance cnode $cnode]
+}
+
+# the code whose 2RC is nearest the period
+proc circuit::nearest_code {law period} {
+    set best 0
+    set cnode [dict get $law cnode]
+    set error Inf
+    set code 0
+    foreach r [dict get $law r] {
+        set miss [expr {abs(2 * $r * $cnode - $period)}]
+        if {$miss < $error} {
+            set error $miss
+            set best $code
+        }
+        incr code
+    }
+    return $best
+}
+
+proc circuit::rc {law code} {
+    return [expr {2 * [lindex [dict get $law r] $code] * [dict get $law cnode]}]
+}
+
+# WHOLE CIRCUIT
+# One start of the macro in its fixture. Settings may give the supply, VREF and EN sources as
+# PWL texts, uic for a start from 0 V, and control lines to put before the transient (alter,
+# option temp). Reading gives the times, CLK, the supply current, the threshold and FAST.
+proc circuit::prepare {name code record {settings {}}} {
+    variable root
+    set settings [dict merge {
+        supply "{vdd}" vref 0.6 en "pwl(0 0 20n 0 22n {vdd})" uic "" before ""
+    } $settings]
+    dict with settings {}
+    write $name "
+.include [file join $root spice damclk_phase.spice]
+.include [file join $root spice damclk.spice]
+.include [file join $root benches fixture.spice]
+.param code=$code
+
+Vdd vdd 0 $supply
+Vdrv vdrv 0 $supply
+Vref vref_src 0 $vref
+Rref vref_src vref 10k
+Ven en_src 0 $en
+xfix vdd vdrv vref en_src clk damclk_fixture
+
+.control
+$before
+save v(clk) i(vdd) v(xfix.xdut.vth) v(xfix.xdut.fast)
+tran 1n $record 0 1n $uic
+wrdata $name.txt v(clk) i(vdd) v(xfix.xdut.vth) v(xfix.xdut.fast)
+.endc
+.end
+"
+}
+
+proc circuit::vectors {name} {
+    variable dir
+    return [measure::read_vectors [file join $dir $name.txt] 4]
+}
+
+proc circuit::start {name code record {settings {}}} {
+    prepare $name $code $record $settings
+    run [list $name]
+    return [vectors $name]
+}
+
+# Rising CLK edges and the end of the fast-filter span, where reading may begin.
+proc circuit::edges {times clk fast} {
+    set high [lindex [lsort -real $clk] end]
+    set edges [measure::crossings $times $clk [expr {$high / 2}] rise]
+    set span [measure::crossings $times $fast [expr {$high / 2}] fall]
+    if {[llength $span] == 0} {
+        error "the fast-filter span never ends in the record"
+    }
+    return [list $edges [lindex $span 0]]
+}
+
+# Frequency read from the first edge after $from, in two windows of two periods twenty periods
+# apart that must agree within 0.05%. Returns the frequency and the windows' difference.
+proc circuit::frequency {edges from} {
+    return [measure::settled_frequency $edges $from 2 20 0.0005]
+}
+
+# the start and end of the second window
+proc circuit::later_window {edges from} {
+    set first [lsearch -real -sorted -bisect $edges $from]
+    if {$first < 0 || [lindex $edges $first] < $from} {
+        incr first
+    }
+    return [list [lindex $edges [expr {$first + 20}]] [lindex $edges [expr {$first + 22}]]]
+}
+
+# A record that holds the span, the first edge after it and both windows (55 periods) and the
+# start from EN, at a period up to 6% longer than the law's 2RC.
+proc circuit::record {law code {periods 57}} {
+    return [expr {$periods * [rc $law $code] * 1.06}]
+}
