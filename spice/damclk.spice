@@ -24,8 +24,8 @@ xrampb VSS ichg VREF vg cmpin rst_b steer_b track_b bref_b dump_b mux_b damclk_r
 
 * THRESHOLD LOOP
 xcmp VDD VSS cmpin vth ib_cmp eni cmp damclk_cmp
-xiota VDD VSS VSS vg vth ib_int damclk_integ_ota
-xinteg VDD VSS vg vth VREF enib byp damclk_integ
+xiota VDD VSS VSS vg vo ib_int damclk_integ_ota
+xinteg VDD VSS vg vo vth VREF enib byp damclk_integ
 
 * PHASE LOGIC
 xphase VDD VSS EN vok cmp eni enib byp fast CLK

@@ -4,92 +4,123 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -200 -300 0 0 {name=p1 lab=VDD}
-C {iopin.sym} -200 -280 0 0 {name=p2 lab=VSS}
-C {iopin.sym} -200 -260 0 0 {name=p3 lab=VG}
-C {iopin.sym} -200 -240 0 0 {name=p4 lab=VTH}
-C {ipin.sym} -200 -220 0 0 {name=p5 lab=VREF}
-C {ipin.sym} -200 -200 0 0 {name=p6 lab=ENIB}
-C {ipin.sym} -200 -180 0 0 {name=p7 lab=BYP}
-T {CAPACITORS} 80 -90 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 0 0 0 {name=CINT1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 100 -30 0 0 {name=l1 lab=VG}
-C {lab_pin.sym} 100 30 0 0 {name=l2 lab=VTH}
-T {1.8 pF alone while the gate filter is bypassed: k near 1/4 settles the threshold in the first cycles} 20 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 0 0 0 {name=CINT2 model=cap_mim_m3_1 W=39 L=39 MF=1 spiceprefix=X}
-C {lab_pin.sym} 300 -30 0 0 {name=l3 lab=cx}
-C {lab_pin.sym} 300 30 0 0 {name=l4 lab=VTH}
-T {with CINT3 joins VG after the bypass: Cint 8 pF, k = 1/16; bottom plates on VTH keep their parasitic off VG} 220 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 120 0 0 {name=CINT3 model=cap_mim_m3_1 W=39 L=39 MF=1 spiceprefix=X}
-C {lab_pin.sym} 300 90 0 0 {name=l31 lab=cx}
-C {lab_pin.sym} 300 150 0 0 {name=l32 lab=VTH}
-T {unit as CINT2} 220 160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 500 0 0 0 {name=CL1 model=cap_mim_m3_1 W=40.8 L=40.8 MF=1 spiceprefix=X}
-C {lab_pin.sym} 500 -30 0 0 {name=l5 lab=VTH}
-C {lab_pin.sym} 500 30 0 0 {name=l6 lab=VSS}
-T {CL 10 pF in three units, for the integrator noise on VTH} 420 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 0 0 0 {name=CL2 model=cap_mim_m3_1 W=40.8 L=40.8 MF=1 spiceprefix=X}
-C {lab_pin.sym} 700 -30 0 0 {name=l7 lab=VTH}
-C {lab_pin.sym} 700 30 0 0 {name=l8 lab=VSS}
-T {unit as CL1} 620 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 0 0 0 {name=CL3 model=cap_mim_m3_1 W=40.8 L=40.8 MF=1 spiceprefix=X}
-C {lab_pin.sym} 900 -30 0 0 {name=l9 lab=VTH}
-C {lab_pin.sym} 900 30 0 0 {name=l10 lab=VSS}
-T {unit as CL1} 820 40 0 0 0.2 0.2 {}
-T {PRESETS} 80 110 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 200 0 0 {name=MPTH L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {iopin.sym} -400 -300 0 0 {name=p1 lab=VDD}
+C {iopin.sym} -400 -280 0 0 {name=p2 lab=VSS}
+C {iopin.sym} -400 -260 0 0 {name=p3 lab=VG}
+C {iopin.sym} -400 -240 0 0 {name=p4 lab=VO}
+C {iopin.sym} -400 -220 0 0 {name=p5 lab=VTH}
+C {ipin.sym} -400 -200 0 0 {name=p6 lab=VREF}
+C {ipin.sym} -400 -180 0 0 {name=p7 lab=ENIB}
+C {ipin.sym} -400 -160 0 0 {name=p8 lab=BYP}
+T {INTEGRATING CAPACITORS} 0 -120 0 0 0.3 0.3 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=CINT1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 0 -30 0 0 {name=l9 lab=VG}
+C {lab_pin.sym} 0 30 0 0 {name=l10 lab=VO}
+T {1.8 pF alone while the bypass runs, k near 1/4} -60 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 0 0 0 {name=CINT2 model=cap_mim_m3_1 W=41 L=41 MF=1 spiceprefix=X}
+C {lab_pin.sym} 200 -30 0 0 {name=l11 lab=cx}
+C {lab_pin.sym} 200 30 0 0 {name=l12 lab=VO}
+T {10.2 pF joins after the bypass, 12 pF in all} 140 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 350 0 0 0 {name=CINT3 model=cap_mim_m3_1 W=41 L=41 MF=1 spiceprefix=X}
+C {lab_pin.sym} 350 -30 0 0 {name=l13 lab=cx}
+C {lab_pin.sym} 350 30 0 0 {name=l14 lab=VO}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 500 0 0 0 {name=CINT4 model=cap_mim_m3_1 W=41 L=41 MF=1 spiceprefix=X}
+C {lab_pin.sym} 500 -30 0 0 {name=l15 lab=cx}
+C {lab_pin.sym} 500 30 0 0 {name=l16 lab=VO}
+T {Bottom plates on VO keep their parasitic off VG.} 200 90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 0 0 0 {name=MJOIN L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 120 170 0 0 {name=l11 lab=VTH}
-C {lab_pin.sym} 80 200 0 0 {name=l12 lab=ENIB}
-C {lab_pin.sym} 120 230 0 0 {name=l13 lab=VREF}
-C {lab_pin.sym} 120 200 0 0 {name=l14 lab=VSS}
-T {minimum: 5 kOhm on 10 pF is fast enough} 20 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 200 0 0 {name=MPVG L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {lab_pin.sym} 720 -30 0 0 {name=l17 lab=VG}
+C {lab_pin.sym} 720 30 0 0 {name=l18 lab=cx}
+C {lab_pin.sym} 680 0 0 0 {name=l19 lab=bypb}
+C {lab_pin.sym} 720 0 0 0 {name=l20 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 850 0 0 0 {name=MHOLD L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 320 170 0 0 {name=l15 lab=VG}
-C {lab_pin.sym} 280 200 0 0 {name=l16 lab=ENIB}
-C {lab_pin.sym} 320 230 0 0 {name=l17 lab=VSS}
-C {lab_pin.sym} 320 200 0 0 {name=l18 lab=VSS}
-T {minimum: its junction and injection land on VG} 220 240 0 0 0.2 0.2 {}
-T {WIRE LOADS} 80 310 0 0 0.3 0.3 {}
-C {capa.sym} 100 400 0 0 {name=CW1 m=1 value=3f}
-C {lab_pin.sym} 100 370 0 0 {name=l19 lab=VG}
-C {lab_pin.sym} 100 430 0 0 {name=l20 lab=VSS}
-T {wire-load estimate} 60 440 0 0 0.2 0.2 {}
-C {capa.sym} 300 400 0 0 {name=CW2 m=1 value=3f}
-C {lab_pin.sym} 300 370 0 0 {name=l21 lab=VTH}
-C {lab_pin.sym} 300 430 0 0 {name=l22 lab=VSS}
-T {wire-load estimate} 260 440 0 0 0.2 0.2 {}
-T {CINT SWITCHES} 80 610 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 700 0 0 {name=MJOIN L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {lab_pin.sym} 870 -30 0 0 {name=l21 lab=cx}
+C {lab_pin.sym} 870 30 0 0 {name=l22 lab=VSS}
+C {lab_pin.sym} 830 0 0 0 {name=l23 lab=BYP}
+C {lab_pin.sym} 870 0 0 0 {name=l24 lab=VSS}
+T {holds cx at the level of VG, so the joining part already holds VO} 790 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1050 -40 0 0 {name=MBP L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 120 670 0 0 {name=l101 lab=VG}
-C {lab_pin.sym} 80 700 0 0 {name=l102 lab=bypb}
-C {lab_pin.sym} 120 730 0 0 {name=l103 lab=cx}
-C {lab_pin.sym} 120 700 0 0 {name=l104 lab=VSS}
-T {minimum: 5 kOhm on 6 pF, far above the loop bandwidth} 20 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 700 0 0 {name=MHOLD L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {lab_pin.sym} 1070 -70 0 0 {name=l25 lab=VDD}
+C {lab_pin.sym} 1030 -40 0 0 {name=l26 lab=BYP}
+C {lab_pin.sym} 1070 -40 0 0 {name=l27 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1050 80 0 0 {name=MBN L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 320 670 0 0 {name=l105 lab=cx}
-C {lab_pin.sym} 280 700 0 0 {name=l106 lab=BYP}
-C {lab_pin.sym} 320 730 0 0 {name=l107 lab=VSS}
-C {lab_pin.sym} 320 700 0 0 {name=l108 lab=VSS}
-T {minimum: holds the plate at the virtual-ground level} 220 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 500 700 0 0 {name=MBP L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {lab_pin.sym} 1070 110 0 0 {name=l28 lab=VSS}
+C {lab_pin.sym} 1030 80 0 0 {name=l29 lab=BYP}
+C {lab_pin.sym} 1070 80 0 0 {name=l30 lab=VSS}
+N 1070 -10 1070 50 {lab=bypb}
+C {lab_pin.sym} 1070 20 0 0 {name=l31 lab=bypb}
+T {OUTPUT LOAD} 0 200 0 0 0.3 0.3 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 300 0 0 {name=CL1 model=cap_mim_m3_1 W=40.8 L=40.8 MF=1 spiceprefix=X}
+C {lab_pin.sym} 0 270 0 0 {name=l32 lab=VO}
+C {lab_pin.sym} 0 330 0 0 {name=l33 lab=VSS}
+T {CL 10 pF} -60 345 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 150 300 0 0 {name=CL2 model=cap_mim_m3_1 W=40.8 L=40.8 MF=1 spiceprefix=X}
+C {lab_pin.sym} 150 270 0 0 {name=l34 lab=VO}
+C {lab_pin.sym} 150 330 0 0 {name=l35 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 300 0 0 {name=CL3 model=cap_mim_m3_1 W=40.8 L=40.8 MF=1 spiceprefix=X}
+C {lab_pin.sym} 300 270 0 0 {name=l36 lab=VO}
+C {lab_pin.sym} 300 330 0 0 {name=l37 lab=VSS}
+T {THRESHOLD FILTER} 500 200 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 500 300 0 0 {name=RTH1 L=88 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 500 270 0 0 {name=l38 lab=VO}
+C {lab_pin.sym} 480 300 0 0 {name=l39 lab=VSS}
+T {265 kOhm and 12 pF, 50 kHz} 440 345 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 500 420 0 0 {name=RTH2 L=88 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 480 420 0 0 {name=l40 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 500 540 0 0 {name=RTH3 L=88 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 500 570 0 0 {name=l41 lab=VTH}
+C {lab_pin.sym} 480 540 0 0 {name=l42 lab=VSS}
+N 500 330 500 390 {lab=}
+N 500 450 500 510 {lab=}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 420 0 0 {name=CTH1 model=cap_mim_m3_1 W=38.7 L=38.7 MF=1 spiceprefix=X}
+C {lab_pin.sym} 700 390 0 0 {name=l43 lab=VTH}
+C {lab_pin.sym} 700 450 0 0 {name=l44 lab=VSS}
+T {12 pF on the threshold} 640 465 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 850 420 0 0 {name=CTH2 model=cap_mim_m3_1 W=38.7 L=38.7 MF=1 spiceprefix=X}
+C {lab_pin.sym} 850 390 0 0 {name=l45 lab=VTH}
+C {lab_pin.sym} 850 450 0 0 {name=l46 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 420 0 0 {name=CTH3 model=cap_mim_m3_1 W=38.7 L=38.7 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1000 390 0 0 {name=l47 lab=VTH}
+C {lab_pin.sym} 1000 450 0 0 {name=l48 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1150 420 0 0 {name=CTH4 model=cap_mim_m3_1 W=38.7 L=38.7 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1150 390 0 0 {name=l49 lab=VTH}
+C {lab_pin.sym} 1150 450 0 0 {name=l50 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1350 420 0 0 {name=MBYP L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 520 670 0 0 {name=l109 lab=VDD}
-C {lab_pin.sym} 480 700 0 0 {name=l110 lab=BYP}
-C {lab_pin.sym} 520 730 0 0 {name=l111 lab=bypb}
-C {lab_pin.sym} 520 700 0 0 {name=l112 lab=VDD}
-T {minimum inverter} 420 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 700 0 0 {name=MBN L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {lab_pin.sym} 1370 390 0 0 {name=l51 lab=VO}
+C {lab_pin.sym} 1370 450 0 0 {name=l52 lab=VTH}
+C {lab_pin.sym} 1330 420 0 0 {name=l53 lab=BYP}
+C {lab_pin.sym} 1370 420 0 0 {name=l54 lab=VSS}
+T {shorts the filter while the bypass runs and while EN is low} 1290 465 0 0 0.2 0.2 {}
+T {PRESETS} 0 680 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 780 0 0 {name=MPTH L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 720 670 0 0 {name=l113 lab=bypb}
-C {lab_pin.sym} 680 700 0 0 {name=l114 lab=BYP}
-C {lab_pin.sym} 720 730 0 0 {name=l115 lab=VSS}
-C {lab_pin.sym} 720 700 0 0 {name=l116 lab=VSS}
-T {minimum inverter} 620 740 0 0 0.2 0.2 {}
-C {capa.sym} 900 700 0 0 {name=CW3 m=1 value=3f}
-C {lab_pin.sym} 900 670 0 0 {name=l117 lab=cx}
-C {lab_pin.sym} 900 730 0 0 {name=l118 lab=VSS}
-T {wire-load estimate} 860 740 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 750 0 0 {name=l55 lab=VTH}
+C {lab_pin.sym} 20 810 0 0 {name=l56 lab=VREF}
+C {lab_pin.sym} -20 780 0 0 {name=l57 lab=ENIB}
+C {lab_pin.sym} 20 780 0 0 {name=l58 lab=VSS}
+T {VTH and, through MBYP, VO to VREF} -60 825 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 250 780 0 0 {name=MPVG L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 270 750 0 0 {name=l59 lab=VG}
+C {lab_pin.sym} 270 810 0 0 {name=l60 lab=VSS}
+C {lab_pin.sym} 230 780 0 0 {name=l61 lab=ENIB}
+C {lab_pin.sym} 270 780 0 0 {name=l62 lab=VSS}
+T {minimum: its junction and injection land on VG} 190 825 0 0 0.2 0.2 {}
+T {WIRE LOADS} 600 680 0 0 0.3 0.3 {}
+C {capa.sym} 600 780 0 0 {name=CW1 m=1 value=3f}
+C {lab_pin.sym} 600 750 0 0 {name=l63 lab=VG}
+C {lab_pin.sym} 600 810 0 0 {name=l64 lab=VSS}
+C {capa.sym} 750 780 0 0 {name=CW2 m=1 value=3f}
+C {lab_pin.sym} 750 750 0 0 {name=l65 lab=VO}
+C {lab_pin.sym} 750 810 0 0 {name=l66 lab=VSS}
+C {capa.sym} 900 780 0 0 {name=CW3 m=1 value=3f}
+C {lab_pin.sym} 900 750 0 0 {name=l67 lab=VTH}
+C {lab_pin.sym} 900 810 0 0 {name=l68 lab=VSS}
+C {capa.sym} 1050 780 0 0 {name=CW4 m=1 value=3f}
+C {lab_pin.sym} 1050 750 0 0 {name=l69 lab=cx}
+C {lab_pin.sym} 1050 810 0 0 {name=l70 lab=VSS}
