@@ -1,7 +1,7 @@
 damclk V-to-I converter: loop margin, gate level and mirror
 Vdd vdd 0 {vdd}
 
-.param code=51 byp_level=0
+.param code=51 byp_level=0 fast_level=0
 .func bit(c, k) {floor(c/pow(2, k)) - 2*floor(c/pow(2, k+1))}
 
 * REFERENCE AND CONTROLS
@@ -13,6 +13,8 @@ Venib enib_source 0 0
 Renib enib_source enib 1k
 Vbyp byp_source 0 {vdd*byp_level}
 Rbyp byp_source byp 1k
+Vfast fast_source 0 {vdd*fast_level}
+Rfast fast_source fast 1k
 
 * TRIM BUS
 Vt0 t0_source 0 {vdd*bit(code, 0)}
@@ -46,7 +48,7 @@ Rtb6 tb6_source tb6 1k
 
 * V-TO-I CONVERTER
 xota vdd 0 vref inn gate ib_vi damclk_vi_ota
-xmirror vdd 0 eni enib byp gate str_mirror degp dego ichg ib_vi ib_cmp ib_int vref vok 0
+xmirror vdd 0 eni enib byp gate str_mirror degp dego ichg ib_vi ib_cmp ib_int vref vok fast
 + damclk_vi_mirror
 Vstring str_mirror str 0
 xstring vdd 0 str degp dego t0 t1 t2 t3 t4 t5 t6 tb0 tb1 tb2 tb3 tb4 tb5 tb6 damclk_trim_res
@@ -122,12 +124,32 @@ let gate_v = v(gate)
 let gate_margin_v = v(gate) - v(xota.tail) - 0.1
 print gate_v gate_margin_v
 
-* LOOP GAIN, CODES 0 AND 127, FILTER IN AND BYPASSED
+* TAIL HEADROOM AT CODE 0, BYPASS ON
+* The bypass boosts the tail four times, so its Vds is least there.
+alterparam byp_level=1
+reset
+op
+let tail_vds_mv = 1e3*v(xota.tail)
+echo "tail_vds_mv = $&tail_vds_mv"
+alterparam byp_level=0
+
+* LOOP GAIN, CODES 0 AND 127, FILTER BYPASSED (0), AT A FIFTH OF RF (1) AND WHOLE (2)
 set worst = 360
 foreach code 0 127
-  foreach filter 0 1
+  foreach filter 0 1 2
     alterparam code=$code
-    alterparam byp_level=$filter
+    if $filter = 0
+      alterparam byp_level=1
+      alterparam fast_level=0
+    end
+    if $filter = 1
+      alterparam byp_level=0
+      alterparam fast_level=1
+    end
+    if $filter = 2
+      alterparam byp_level=0
+      alterparam fast_level=0
+    end
     reset
     ac dec 20 1 1g
     let loop_gain = -v(str)/v(inn)
@@ -146,7 +168,7 @@ foreach code 0 127
     if margin < $worst
       set worst = "$&margin"
     end
-    echo code $code bypass $filter margin $&margin
+    echo code $code filter $filter margin $&margin
   end
 end
 
