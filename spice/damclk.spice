@@ -23,7 +23,7 @@ xrampa VSS ichg VREF vg cmpin rst_a steer_a track_a bref_a dump_a mux_a damclk_r
 xrampb VSS ichg VREF vg cmpin rst_b steer_b track_b bref_b dump_b mux_b damclk_ramp
 
 * THRESHOLD LOOP
-xcmp VDD VSS cmpin vth ib_cmp eni cmp damclk_cmp
+xcmp VDD VSS cmpin vth ib_cmp eni byp cmp damclk_cmp
 xiota VDD VSS VSS vg vth ib_int damclk_integ_ota
 xinteg VDD VSS vg vth VREF enib byp damclk_integ
 
