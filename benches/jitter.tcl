@@ -58,7 +58,7 @@ Vtrack track 0 {vdd*track}
 xramp 0 ichg vref 0 cmpin rst vdrv track track 0 vdrv damclk_ramp
 Ibias vdrv ib 0.25u
 Vinn inn 0 0.5
-xcmp vdrv 0 cmpin inn ib vdrv out damclk_cmp
+xcmp vdrv 0 cmpin inn ib vdrv 0 out damclk_cmp
 xff out 0 vdrv 0 0 vdrv vdrv q qn sky130_fd_sc_hd__dfrbp_1
 
 Vo vo 0 0.55
@@ -104,7 +104,7 @@ Hsense sense 0 Vsense 1
 Vinn inn 0 0.5
 Vinp inp_src 0 dc 0.5 ac 1
 Rinp inp_src inp 1k noisy=0
-xcmp vdd 0 inp inn ib_cmp eni out damclk_cmp
+xcmp vdd 0 inp inn ib_cmp eni byp out damclk_cmp
 xff out 0 vdd 0 0 vdd vdd q qn sky130_fd_sc_hd__dfrbp_1
 
 xiota vdd 0 0 vgi vo ib_int damclk_integ_ota
@@ -120,14 +120,30 @@ let ichg = i(vsense)
 echo \"ichg = \$&ichg\"
 
 dc vinp 0.4 0.6 0.5m
-meas dc trip when v(xcmp.stage1)=[expr {$vdd / 2}] cross=1
-alter vinp dc = \$&trip
+meas dc trip when v(xcmp.gain)=[expr {$vdd / 2}] cross=1
+set trip_value = \"\$&trip\"
+alter vinp dc = \$trip_value
 op
-noise v(xcmp.stage1) vinp dec 20 $f_low $f_high
+let stage_trip = v(xcmp.stage1)
+echo \"stage_trip = \$&stage_trip\"
+noise v(xcmp.gain) vinp dec 20 $f_low $f_high
 setplot previous
 wrdata cmp_noise.txt inoise_spectrum
-wrdata cmp_output_noise.txt onoise_spectrum
 setplot const
+
+* the pair steered wholly into the diode side, so the tail current and its noise flow through
+* the diode's 40 kOhm degeneration
+alter vinp dc = 0.2
+alter vinn dc = 0.8
+op
+let tail_volts = v(xcmp.deg1)
+echo \"tail_volts = \$&tail_volts\"
+noise v(xcmp.deg1) vinp dec 20 $f_low $f_high
+setplot previous
+wrdata tail_noise.txt onoise_spectrum
+setplot const
+alter vinp dc = \$trip_value
+alter vinn dc = 0.5
 
 noise v(sense) vinp dec 20 $f_low $f_high
 setplot previous
@@ -141,11 +157,14 @@ wrdata integ_noise.txt onoise_spectrum
 .end
 "]
 set current [circuit::figure $output ichg]
+set stage_trip [circuit::figure $output stage_trip]
+set tail_volts [circuit::figure $output tail_volts]
 set slope [expr {$current / ($cnode_gate + $cs)}]
 
 # COMPARATOR DELAY AND OUTPUT SLOPE
 # The comparator is biased from the converter and drives its flip-flop. A ramp at the circuit's
-# slope crosses the threshold, and the first stage's slope is read where it crosses mid-supply.
+# slope crosses the threshold, and the first stage's slope is read where it crosses the trip of
+# the inverter after it.
 set rise [expr {0.7 / $slope}]
 set output [circuit::simulate delay "
 $converter
@@ -153,18 +172,19 @@ Vsense ichg ramp 0
 Vramp ramp 0 0.6
 Vinn inn 0 0.5
 Vinp inp 0 pwl(0 0.1 0.3u 0.1 [expr {0.3e-6 + $rise}] 0.8)
-Vcmp_supply vdd vdd_cmp 0
-xcmp vdd_cmp 0 inp inn ib_cmp eni out damclk_cmp
+Vib ib_cmp ib_sense 0
+xcmp vdd 0 inp inn ib_sense eni byp out damclk_cmp
 xff out 0 vdd 0 0 vdd vdd q qn sky130_fd_sc_hd__dfrbp_1
 .control
 tran 0.1n [expr {0.4e-6 + $rise}] 0 0.5n
 meas tran cross when v(inp)=0.5 rise=1
 meas tran edge when v(out)=[expr {$vdd / 2}] rise=1
 let td = edge - cross
-meas tran cmp_current avg i(vcmp_supply) from=0.1u to=0.25u
-let tail_current = cmp_current*$tail_share
-let stage_slope = abs(deriv(v(xcmp.stage1)))
-meas tran output_slope find stage_slope when v(xcmp.stage1)=[expr {$vdd / 2}] cross=1
+meas tran ib avg i(vib) from=0.1u to=0.25u
+let tail_current = 16*abs(ib)
+meas tran ts1 when v(xcmp.stage1)=[expr {$stage_trip - 0.05}] rise=1
+meas tran ts2 when v(xcmp.stage1)=[expr {$stage_trip + 0.05}] rise=1
+let output_slope = 0.1/(ts2 - ts1)
 echo \"td = \$&td\"
 echo \"tail_current = \$&tail_current\"
 echo \"output_slope = \$&output_slope\"
@@ -186,11 +206,17 @@ lassign [spectrum charge_noise.txt] freqs density
 set charge_ppm [measure::charge_line_ppm $freqs $density $period $current $f_low $f_high]
 
 # While the first stage slews, the tail current sets the edge time, so the tail's noise moves
-# the edge by td times its relative noise. At balance the tail is common mode and .noise cannot
-# show it, so its density is taken as shot-like, 2qI for the tail and 2qI for its mirror, over
-# the comparator's band. The edge moves as the first stage's output noise over its slope.
+# the edge by td times its relative noise, over the comparator's band above the loop's. The
+# tail's current noise is read across the diode's degeneration R with the pair steered to that
+# side, less R's own 4kTR. The edge moves as the first stage's output noise over its slope.
 set band [expr {1.0 / (2 * $td)}]
-set tail_rel [expr {sqrt(4 * 1.602176634e-19 * $tail_current * ($band - $f_loop)) / $tail_current}]
+set degeneration [expr {$tail_volts / $tail_current}]
+lassign [spectrum tail_noise.txt] freqs density
+set tail_density [lmap d $density {
+    expr {sqrt(max($d * $d - 4 * $kt * $degeneration, 1e-60))}
+}]
+set tail_rms [expr {[measure::integrate_psd $freqs $tail_density $f_loop $band V/rtHz loglog] / $degeneration}]
+set tail_rel [expr {$tail_rms / $tail_current}]
 set output_rms [expr {$tail_rel * $td * $output_slope}]
 lassign [spectrum cmp_noise.txt] freqs density
 set cmp_ppm [measure::comparator_line_ppm $freqs $density $period $slope $f_loop $td \

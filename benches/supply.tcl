@@ -1,42 +1,26 @@
-# Supply shift: one start at 1.8 V, then 1.62 V and 1.98 V stepped in over 1 us each, at this
-# corner's code or at the code given on the command line. A step reaches the charging mirror
-# at once, because its gate filter is tied to VDD, so each level is read a few periods later.
+# Supply shift at this corner's code, or at the code given on the command line: the frequency
+# at 1.62 V and at 1.98 V against 1.8 V, each level its own start from EN, run side by side.
+# A level stepped inside one start does not settle at once, because the threshold loop takes
+# about ten microseconds to take up the comparator's change of delay.
 source [file join [file dirname [file dirname [file normalize [info script]]]] tcl circuit.tcl]
 circuit::setup supply
 
 set law [circuit::string_law]
 set code [expr {$argc ? [lindex $argv 0] : [circuit::nearest_code $law $circuit::period]}]
-set period [circuit::rc $law $code]
-
-# SUPPLY STEPS
-# The first level holds the span and both windows; each later one, four periods of settling and
-# both windows.
 set levels {1.8 1.62 1.98}
-set first_level [circuit::record $law $code]
-set level_time [expr {27 * $period * 1.06}]
-set steps [list 0 "{1.8 + 0}"]
-set starts [list 0]
-set time $first_level
-foreach level [lrange $levels 1 end] {
-    lappend steps $time [lindex $steps end] [expr {$time + 1e-6}] "{$level + 0}"
-    lappend starts [expr {$time + 1e-6}]
-    set time [expr {$time + 1e-6 + $level_time}]
+set names {}
+foreach level $levels {
+    set name level_[string map {. p} $level]
+    circuit::prepare $name $code [circuit::record $law $code] [list supply "{$level + 0}"]
+    lappend names $name
 }
-lappend starts $time
-set supply "pwl([join $steps])"
+circuit::run $names
 
-lassign [circuit::start supply $code $time [list supply $supply]] times clk current vth fast
-lassign [circuit::edges $times $clk $fast] edges span
-
-# LEVELS
 set frequencies {}
-foreach level $levels from [lrange $starts 0 end-1] to [lrange $starts 1 end] {
-    set from [expr {$from == 0 ? $span : $from + 4 * $period}]
-    set inside [lmap edge $edges {
-        if {$edge > $to} continue
-        set edge
-    }]
-    lassign [circuit::frequency $inside $from] freq difference
+foreach name $names level $levels {
+    lassign [circuit::vectors $name] times clk current vth fast
+    lassign [circuit::edges $times $clk $fast] edges span
+    lassign [circuit::frequency $edges $span] freq difference
     puts [format "freq_%s_mhz = %.6f" [string map {. p} $level] [expr {$freq / 1e6}]]
     puts [format "settle_%s_pct = %.4f" [string map {. p} $level] [expr {100 * $difference}]]
     lappend frequencies $freq
