@@ -23,23 +23,41 @@ xd2 d1 VSS VSS VDD VDD d2 sky130_fd_sc_hd__dlygate4sd3_1
 xd3 d2 VSS VSS VDD VDD d3 sky130_fd_sc_hd__dlygate4sd3_1
 xd4 d3 VSS VSS VDD VDD d4 sky130_fd_sc_hd__dlygate4sd3_1
 xd5 d4 VSS VSS VDD VDD d5 sky130_fd_sc_hd__dlygate4sd3_1
-xd6 d5 VSS VSS VDD VDD d6 sky130_fd_sc_hd__dlygate4sd3_1
+
+* SETTLING GAP
+* Cs must settle to the stopped ramp through its two short switches before the sample, and it
+* also follows the VREF node as that relaxes from the 6 mV that Cs pushes into it while the ramp
+* runs. About 150 ns at ss cold holds both under 0.1 mV. Two RC stages with an inversion between
+* them give every edge one rising and one falling crossing, so both ramps get the same gap. Each
+* receiver is a delay gate, whose small input stage draws the least crowbar current on a slow edge.
+xrgap1 d5 gap1 VSS sky130_fd_pr__res_high_po_0p35 L=95 mult=1 m=1
+xcgap1 gap1 VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1 m=1
+xgap1 gap1 VSS VSS VDD VDD gap1d sky130_fd_sc_hd__dlygate4sd3_1
+xgap1n gap1d VSS VSS VDD VDD gap1n sky130_fd_sc_hd__inv_1
+xrgap2 gap1n gap2 VSS sky130_fd_pr__res_high_po_0p35 L=95 mult=1 m=1
+xcgap2 gap2 VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1 m=1
+xgap2 gap2 VSS VSS VDD VDD gap2d sky130_fd_sc_hd__dlygate4sd3_1
+xd6 gap2d VSS VSS VDD VDD d6 sky130_fd_sc_hd__inv_1
 xd7 d6 VSS VSS VDD VDD d7 sky130_fd_sc_hd__dlygate4sd3_1
 xd8 d7 VSS VSS VDD VDD d8 sky130_fd_sc_hd__dlygate4sd3_1
 xd9 d8 VSS VSS VDD VDD d9 sky130_fd_sc_hd__dlygate4sd3_1
 
 * RAMP A PHASES
-* start: reset open t2, mux, track and bottom on VREF t3, steer t5
-* stop: mux off t0, steer off t4, track off t6, bottom off VREF t7, dump t8, reset t9
+* start: reset open t2, mux t3, steer t5, Cs joins t7
+* stop: mux off t0, steer off t4, gap, bottom off VREF t6, track off t7, dump t8, reset t9
 * Steering breaks before it makes, because an overlap shorts the two timing capacitors through
 * their switches. The charge that the mirror puts on its own drain in the gap reaches the new ramp.
 * The mux joins the new ramp only after its reset has opened, so that the charge held on the
 * comparator gate at the last peak goes onto the ramp and not to ground through the reset.
+* The bottom plate opens first, so the sample is taken there and the track switch's channel
+* charge goes to the ramp. The new ramp's Cs joins only after that, because it draws about
+* 0.25 pC from VREF and would pull the stopping ramp's Cs off while it still tracks. Cs holds no
+* charge when it joins, so the period does not depend on when it does.
 xmuxa d0 d3 VSS VSS VDD VDD MUX_A sky130_fd_sc_hd__and2_1
 xdumpa d0 d8 VSS VSS VDD VDD DUMP_A sky130_fd_sc_hd__nor2_1
 xrsta d2 d9 ENI VSS VSS VDD VDD RST_A sky130_fd_sc_hd__o21ai_1
-xbrefa d3 d7 VSS VSS VDD VDD BREF_A sky130_fd_sc_hd__or2_1
-xtracka d3 d6 VSS VSS VDD VDD TRACK_A sky130_fd_sc_hd__or2_1
+xbrefa d6 d7 VSS VSS VDD VDD BREF_A sky130_fd_sc_hd__and2_1
+xtracka d7 VSS VSS VDD VDD TRACK_A sky130_fd_sc_hd__buf_1
 xsteera d4 d5 VSS VSS VDD VDD STEER_A sky130_fd_sc_hd__and2_1
 
 * RAMP B PHASES
@@ -48,8 +66,8 @@ xmuxb d0 d3 VSS VSS VDD VDD MUX_B sky130_fd_sc_hd__nor2_1
 xdumpb d0 d8 VSS VSS VDD VDD DUMP_B sky130_fd_sc_hd__and2_1
 xrstb0 d2 d9 VSS VSS VDD VDD rstb_n sky130_fd_sc_hd__nand2_1
 xrstb rstb_n ENI VSS VSS VDD VDD RST_B sky130_fd_sc_hd__nand2_1
-xbrefb d3 d7 VSS VSS VDD VDD BREF_B sky130_fd_sc_hd__nand2_1
-xtrackb d3 d6 VSS VSS VDD VDD TRACK_B sky130_fd_sc_hd__nand2_1
+xbrefb d6 d7 VSS VSS VDD VDD BREF_B sky130_fd_sc_hd__nor2_1
+xtrackb d7 VSS VSS VDD VDD TRACK_B sky130_fd_sc_hd__inv_1
 xsteerb d4 d5 VSS VSS VDD VDD STEER_B sky130_fd_sc_hd__nor2_1
 
 * BYPASS COUNTER

@@ -17,9 +17,9 @@ C {ipin.sym} -200 -100 0 0 {name=p9 lab=BREF}
 C {ipin.sym} -200 -80 0 0 {name=p10 lab=DUMP}
 C {ipin.sym} -200 -60 0 0 {name=p11 lab=MUX}
 T {RAMP} 80 -90 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 0 0 0 {name=Msteer L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 0 0 0 {name=Msteer L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {small: 5 uA only, junctions add to Cnode} 20 40 0 0 0.2 0.2 {}
+T {short lvt: 5 uA only, junctions add to Cnode} 20 40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 120 -30 0 0 {name=l1 lab=ICHG}
 C {lab_pin.sym} 80 0 0 0 {name=l2 lab=STEER}
 C {lab_pin.sym} 120 30 0 0 {name=l3 lab=RAMP}
@@ -35,9 +35,9 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 500 0 0 0 {name=Ct model=cap_mim_m3_1 W=45 L=4
 T {Ct 4 pF: sets the jitter floor and 4.8 uA at 1 MHz} 420 40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 500 -30 0 0 {name=l9 lab=RAMP}
 C {lab_pin.sym} 500 30 0 0 {name=l10 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 700 0 0 0 {name=Mmux L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 0 0 0 {name=Mmux L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {minimum: drives only the comparator gate} 620 40 0 0 0.2 0.2 {}
+T {short lvt: drives only the comparator gate} 620 40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 720 -30 0 0 {name=l11 lab=RAMP}
 C {lab_pin.sym} 680 0 0 0 {name=l12 lab=MUX}
 C {lab_pin.sym} 720 30 0 0 {name=l13 lab=CMPIN}
@@ -47,16 +47,16 @@ T {wire-load estimate, ramp net} 860 40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 900 -30 0 0 {name=l15 lab=RAMP}
 C {lab_pin.sym} 900 30 0 0 {name=l16 lab=VSS}
 T {SAMPLING CAPACITOR} 80 110 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 200 0 0 {name=Mtrack L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 200 0 0 {name=Mtrack L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {minimum: its charge lands on Cs} 20 240 0 0 0.2 0.2 {}
+T {short lvt: opens after BREF, its charge goes to the ramp} 20 240 0 0 0.2 0.2 {}
 C {lab_pin.sym} 120 170 0 0 {name=l17 lab=RAMP}
 C {lab_pin.sym} 80 200 0 0 {name=l18 lab=TRACK}
 C {lab_pin.sym} 120 230 0 0 {name=l19 lab=CSTOP}
 C {lab_pin.sym} 120 200 0 0 {name=l20 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 300 200 0 0 {name=Mdump L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {minimum: works at 0 V, injects onto VG} 220 240 0 0 0.2 0.2 {}
+T {regular: lvt leakage into VG would move f} 220 240 0 0 0.2 0.2 {}
 C {lab_pin.sym} 320 170 0 0 {name=l21 lab=CSTOP}
 C {lab_pin.sym} 280 200 0 0 {name=l22 lab=DUMP}
 C {lab_pin.sym} 320 230 0 0 {name=l23 lab=VG}
@@ -65,16 +65,16 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 500 200 0 0 {name=Cs model=cap_mim_m3_1 W=15.6
 T {Cs 0.5 pF: k = Cs/Cint per half period} 420 240 0 0 0.2 0.2 {}
 C {lab_pin.sym} 500 170 0 0 {name=l25 lab=CSTOP}
 C {lab_pin.sym} 500 230 0 0 {name=l26 lab=CSBOT}
-C {sky130_fd_pr/nfet_01v8.sym} 700 200 0 0 {name=Mbref L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 200 0 0 {name=Mbref L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {minimum: Vgs is 1.2 V at VREF} 620 240 0 0 0.2 0.2 {}
+T {short lvt: opens first and takes the sample, sized by the gap} 620 240 0 0 0.2 0.2 {}
 C {lab_pin.sym} 720 170 0 0 {name=l27 lab=VREF}
 C {lab_pin.sym} 680 200 0 0 {name=l28 lab=BREF}
 C {lab_pin.sym} 720 230 0 0 {name=l29 lab=CSBOT}
 C {lab_pin.sym} 720 200 0 0 {name=l30 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 900 200 0 0 {name=Mbvss L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {minimum} 860 240 0 0 0.2 0.2 {}
+T {regular, as the dump} 860 240 0 0 0.2 0.2 {}
 C {lab_pin.sym} 920 170 0 0 {name=l31 lab=CSBOT}
 C {lab_pin.sym} 880 200 0 0 {name=l32 lab=DUMP}
 C {lab_pin.sym} 920 230 0 0 {name=l33 lab=VSS}
