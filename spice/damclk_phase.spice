@@ -25,17 +25,19 @@ xd4 d3 VSS VSS VDD VDD d4 sky130_fd_sc_hd__dlygate4sd3_1
 xd5 d4 VSS VSS VDD VDD d5 sky130_fd_sc_hd__dlygate4sd3_1
 
 * SETTLING GAP
-* Cs must settle to the stopped ramp through its two short switches before the sample, and it
-* also follows the VREF node as that relaxes from the 6 mV that Cs pushes into it while the ramp
-* runs. About 150 ns at ss cold holds both under 0.1 mV. Two RC stages with an inversion between
-* them give every edge one rising and one falling crossing, so both ramps get the same gap. Each
-* receiver is a delay gate, whose small input stage draws the least crowbar current on a slow edge.
-xrgap1 d5 gap1 VSS sky130_fd_pr__res_high_po_0p35 L=95 mult=1 m=1
-xcgap1 gap1 VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1 m=1
+* Cs must settle to the stopped ramp through its two short switches before the sample. It also
+* follows the VREF node, which relaxes slowly after the ramp stops, because Cs feeds it about
+* 0.6 uA while the ramp runs. About 140 ns at ss cold holds both under 0.1 mV. Two RC stages with
+* an inversion between them give every edge one rising and one falling crossing, so both ramps
+* get the same gap. The capacitors are small and the resistors long, because every stage charges
+* its capacitor once a period from VDD (a 20x20 MIM would draw 1.5 uA a stage). The receivers are delay
+* gates, whose small input stage draws about half the crowbar current of an inv_1 on the slow edge.
+xrgap1 d5 gap1 VSS sky130_fd_pr__res_high_po_0p35 L=1000 mult=1 m=1
+xcgap1 gap1 VSS sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1 m=1
 xgap1 gap1 VSS VSS VDD VDD gap1d sky130_fd_sc_hd__dlygate4sd3_1
 xgap1n gap1d VSS VSS VDD VDD gap1n sky130_fd_sc_hd__inv_1
-xrgap2 gap1n gap2 VSS sky130_fd_pr__res_high_po_0p35 L=95 mult=1 m=1
-xcgap2 gap2 VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1 m=1
+xrgap2 gap1n gap2 VSS sky130_fd_pr__res_high_po_0p35 L=1000 mult=1 m=1
+xcgap2 gap2 VSS sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1 m=1
 xgap2 gap2 VSS VSS VDD VDD gap2d sky130_fd_sc_hd__dlygate4sd3_1
 xd6 gap2d VSS VSS VDD VDD d6 sky130_fd_sc_hd__inv_1
 xd7 d6 VSS VSS VDD VDD d7 sky130_fd_sc_hd__dlygate4sd3_1
