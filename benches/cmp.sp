@@ -32,7 +32,7 @@ Vbyp byp_src 0 dc 0 pwl(0 {vdd} {tbyp} {vdd} {tbyp + 1n} 0 {toff} 0 {toff + 1n} 
 Rbyp byp_src byp 1k
 
 * COMPARATOR
-xcmp vdd_cmp 0 inp inn ib eni byp out damclk_cmp
+xcmp vdd_cmp 0 inp inn ib eni byp byp out rdy damclk_cmp
 
 * LOAD
 * The toggle flip-flop of the phase logic, fed from the bench supply, and a short wire.

@@ -58,7 +58,7 @@ Vtrack track 0 {vdd*track}
 xramp 0 ichg vref 0 cmpin rst vdrv track track 0 vdrv damclk_ramp
 Ibias vdrv ib 0.25u
 Vinn inn 0 0.5
-xcmp vdrv 0 cmpin inn ib vdrv 0 out damclk_cmp
+xcmp vdrv 0 cmpin inn ib vdrv 0 0 out rdy damclk_cmp
 xff out 0 vdrv 0 0 vdrv vdrv q qn sky130_fd_sc_hd__dfrbp_1
 
 Vo vo 0 0.55
@@ -104,7 +104,7 @@ Hsense sense 0 Vsense 1
 Vinn inn 0 0.5
 Vinp inp_src 0 dc 0.5 ac 1
 Rinp inp_src inp 1k noisy=0
-xcmp vdd 0 inp inn ib_cmp eni byp out damclk_cmp
+xcmp vdd 0 inp inn ib_cmp eni byp byp out rdy damclk_cmp
 xff out 0 vdd 0 0 vdd vdd q qn sky130_fd_sc_hd__dfrbp_1
 
 xiota vdd 0 0 vgi vo ib_int damclk_integ_ota
@@ -173,7 +173,7 @@ Vramp ramp 0 0.6
 Vinn inn 0 0.5
 Vinp inp 0 pwl(0 0.1 0.3u 0.1 [expr {0.3e-6 + $rise}] 0.8)
 Vib ib_cmp ib_sense 0
-xcmp vdd 0 inp inn ib_sense eni byp out damclk_cmp
+xcmp vdd 0 inp inn ib_sense eni byp byp out rdy damclk_cmp
 xff out 0 vdd 0 0 vdd vdd q qn sky130_fd_sc_hd__dfrbp_1
 .control
 tran 0.1n [expr {0.4e-6 + $rise}] 0 0.5n

@@ -27,7 +27,7 @@ xcmpbuf cmp_raw 0 0 vdd vdd cmp sky130_fd_sc_hd__buf_1
 * DEVICE UNDER TEST
 xrampa 0 ichg vref vg cmpin rst_a steer_a track_a bref_a dump_a mux_a damclk_ramp
 xrampb 0 ichg vref vg cmpin rst_b steer_b track_b bref_b dump_b mux_b damclk_ramp
-xphase vdd 0 en vok cmp eni enib byp fast clk
+xphase vdd 0 en vok vdd cmp env envb eni enib byp boost fast clk
 + rst_a steer_a track_a bref_a dump_a mux_a
 + rst_b steer_b track_b bref_b dump_b mux_b damclk_phase
 

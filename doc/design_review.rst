@@ -125,3 +125,116 @@ Second review
      - Cint is 8 pF (k = 1/16). The jitter bench takes two kT/Cs samples a half period, keeps
        k/(2 - k) of them, correlates successive peaks by 1 - k and uses the slope I/(Ct + Cs).
      - The loop line of ``jitter``.
+
+Review of the first whole circuit
+---------------------------------
+
+A third review read the first whole circuit and its CI run. Each finding below is covered by
+a bench that runs in CI unless it says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 32 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - D1
+     - The jitter estimate weighted the threshold noise by 4 sin^2(pi f T) and read low.
+     - Serious
+     - The lines moved into ``tcl/measure.tcl``: the threshold noise is weighted by
+       4 cos^2(pi f T/2) from 10 Hz, Cnode includes the comparator's gate, and td comes from
+       the comparator biased from the converter and loaded by its flip-flop.
+     - ``tests/measure.test`` (JITTER LINES: white noise, a DC offset giving 2 v/slope, a factor
+       of two and a swapped sign) and ``jitter`` at every corner, which prints each line.
+   * - D2
+     - The integrator OTA's recycled loads (W/L 1/4) and small pair set the threshold noise.
+     - Serious
+     - Loads of W/L 1/40, a W 20 L 4 pair, Cint 12 pF, a 50 kHz RC from VO to VTH shorted
+       during the bypass.
+     - ``integ`` (pm_deg at every corner, biased from ``damclk_vi_mirror`` at codes 0 and 127,
+       Cs on through its real switches and in hold) and the threshold line of ``jitter``.
+   * - D3
+     - The comparator's pair is in triode at ff_hot, its tail filter filters nothing and its
+       gain stage is not an inverter.
+     - Serious
+     - Degenerated wide lvt loads, a strong-inversion tail with a 2 to 3 kHz bias filter
+       shorted while BYP is high, a CMOS inverter gain stage, about 4.4 uA.
+     - ``cmp`` (delay_ns, noise_nv, vds_margin_mv, idd_ua at every corner, loaded by a
+       dfrbp_1), and ``osc`` (vth_margin_mv).
+   * - D4
+     - The Cs track switch lags the ramp at low supply, which is the supply row's miss.
+     - Serious
+     - Short lvt ramp-side switches, a two-stage RC gap after steer-off, bottom plate opened
+       first, and the new Cs joined after the sample.
+     - ``track`` (own row track_lag, under 0.1 mV at every corner) and ``supply``.
+   * - D5
+     - The trim search read frequencies that had not settled.
+     - Serious
+     - ``trim`` searches the string's law anchored by one transistor run at c0 and then
+       simulates the returned code, read after the fast-filter span in two windows.
+     - ``trim`` at every corner.
+   * - D6
+     - The whole-circuit benches ran at one code and read before settling.
+     - Serious
+     - Every whole-circuit bench finds its corner's code from the string's operating point and
+       fails unless two windows twenty periods apart agree within 0.05%. ``supply`` runs at
+       each corner's code and, at ss_cold, at code 0.
+     - ``osc``, ``supply``, ``supply_code0`` (own row, ss_cold), ``trimrange``, ``trim``,
+       ``startup``, ``startup_late`` and ``drift``; ``tests/measure.test`` (TWO WINDOWS).
+   * - D7
+     - One cascode bias serves the pass and the charging cascodes.
+     - Minor
+     - Not done in this round: the pass and charging branches still share their cascode bias.
+     - Open, listed in ``signoff/pending``.
+   * - D8
+     - The vi_ota tail is at the edge of saturation at ss_cold.
+     - Minor
+     - Tail and bias diode W 4, input pair W 16, so the pair's Vgs falls and the tail keeps
+       68 mV of Vds with the boost on at code 0 (33 mV before).
+     - ``vi`` (tail_vds_mv, and pm_deg in all three filter states).
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 32 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - E1
+     - A comparator delay near 200 ns takes the threshold below the integrator's range.
+     - Serious
+     - The comparator's band is set for about 135 ns at ss_cold.
+     - ``cmp`` (delay_ns) and ``osc`` (vth_margin_mv, the threshold against a 0.4 V floor).
+   * - E2
+     - The comparator line leaves out tail noise acting on the delay.
+     - Serious
+     - A strong-inversion tail with its bias filtered at 2 to 3 kHz. The jitter bench reads
+       the tail's current noise with the pair steered to one side and adds td times its
+       relative noise to the comparator line.
+     - ``jitter`` (cmp_tail_ppm at every corner).
+   * - E3
+     - A search around an unanchored model cannot return the nearest code.
+     - Serious
+     - The search runs on the string's law anchored by one transistor run at c0.
+     - ``trim``.
+   * - E4
+     - Ramp switches made wide for speed break the supply row through channel charge.
+     - Serious
+     - Minimum-width lvt switches sized by the gap; track and bottom-plate switches of equal
+       size, so that their charges cancel with the bottom plate opened first.
+     - ``track`` and ``supply``.
+   * - E5
+     - CI cannot finish within 60 minutes as planned.
+     - Serious
+     - No start is longer than about 100 us, each level, code or temperature is its own start
+       after the span, and starts of one bench run side by side. The run is still longer than
+       60 minutes (see the README).
+     - The CI run; its time is in the README.

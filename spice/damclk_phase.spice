@@ -1,12 +1,17 @@
 * damclk_phase: toggle, ordered switch phases, enable, filter-bypass counter and fast-filter span
 
-.subckt damclk_phase VDD VSS EN VOK CMP ENI ENIB BYP FAST CLK
+.subckt damclk_phase VDD VSS EN VOK RDY CMP ENV ENVB ENI ENIB BYP BOOST FAST CLK
 + RST_A STEER_A TRACK_A BREF_A DUMP_A MUX_A
 + RST_B STEER_B TRACK_B BREF_B DUMP_B MUX_B
 
 * ENABLE
-* EN is held off until VREF is up, else an early EN can leave the loop with no comparator edge
-xen EN VOK VSS VSS VDD VDD ENI sky130_fd_sc_hd__and2_1
+* EN is held off until VREF is up, else an early EN can leave the loop with no comparator edge.
+* ENV starts the converter and the comparator's bias, and the ramps wait for the comparator's
+* RDY, because at ss cold the converter starts late and a first ramp that runs past a slewing
+* comparator hands its mirror charge to the next ramp and the clock stops.
+xen EN VOK VSS VSS VDD VDD ENV sky130_fd_sc_hd__and2_1
+xenvb ENV VSS VSS VDD VDD ENVB sky130_fd_sc_hd__inv_1
+xeni ENV RDY VSS VSS VDD VDD ENI sky130_fd_sc_hd__and2_1
 xenb ENI VSS VSS VDD VDD ENIB sky130_fd_sc_hd__inv_1
 
 * TOGGLE
@@ -79,6 +84,11 @@ xc1 c0n c1n ENI VSS VSS VDD VDD c1 c1n sky130_fd_sc_hd__dfrbp_1
 xc2 c1n c2n ENI VSS VSS VDD VDD c2 c2n sky130_fd_sc_hd__dfrbp_1
 xc3 c2n c3n ENI VSS VSS VDD VDD c3 c3n sky130_fd_sc_hd__dfrbp_1
 xdone c3n ENI ENI VSS VSS VDD VDD done BYP sky130_fd_sc_hd__dfrbp_1
+
+* COMPARATOR BIAS BOOST
+* while the counter is held and for the first four cycles, so that the comparator's tail gate
+* settles onto its own diode through the shorted filter for the rest of the bypass
+xboost BYP c2n c3n VSS VSS VDD VDD BOOST sky130_fd_sc_hd__and3_1
 
 * FAST FILTER
 * For the next sixteen cycles the gate filter runs at a fifth of its resistance, so that Cf

@@ -11,7 +11,9 @@ C {ipin.sym} -400 -280 0 0 {name=p4 lab=INN}
 C {iopin.sym} -400 -240 0 0 {name=p5 lab=IB}
 C {ipin.sym} -400 -200 0 0 {name=p6 lab=ENI}
 C {ipin.sym} -400 -160 0 0 {name=p7 lab=BYP}
+C {ipin.sym} -400 -40 0 0 {name=p10 lab=BOOST}
 C {opin.sym} -400 -120 0 0 {name=p8 lab=OUT}
+C {opin.sym} -400 -80 0 0 {name=p9 lab=RDY}
 T {BIAS} -20 -120 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 1 {name=MEN L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 T {opens IB while ENI is low} 140 40 0 0 0.2 0.2 {}
@@ -145,7 +147,7 @@ C {lab_pin.sym} 880 1190 0 1 {name=l25 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 880 1220 0 1 {name=l26 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 840 1220 0 0 {name=l27 sig_type=std_logic lab=ENI}
 T {START-UP BOOST} -20 300 0 0 0.4 0.4 {}
-T {The tail gate starts from VDD. While BYP is high, sixteen more bias units slew its 13 pF in a few microseconds.} -20 330 0 0 0.2 0.2 {}
+T {The tail gate starts from VDD. While BOOST is high (enable and the first four cycles), sixteen more bias units slew its 13 pF. BOOST ends well before BYP, so the tail gate settles onto the plain diode through the shorted filter before the filter comes in.} -20 330 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 440 0 0 {name=MBPB L=8 W=16 nf=16 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 T {16 units beside MBP} 40 480 0 0 0.2 0.2 {}
 C {lab_pin.sym} 120 410 0 1 {name=l28 sig_type=std_logic lab=VDD}
@@ -157,7 +159,7 @@ N 120 470 120 500 {lab=boostp}
 N 120 500 280 500 {lab=boostp}
 N 280 500 280 470 {lab=boostp}
 C {lab_pin.sym} 280 410 0 1 {name=l31 sig_type=std_logic lab=pbias}
-C {lab_pin.sym} 240 440 0 0 {name=l32 sig_type=std_logic lab=BYP}
+C {lab_pin.sym} 240 440 0 0 {name=l32 sig_type=std_logic lab=BOOST}
 C {lab_pin.sym} 280 440 0 1 {name=l33 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 200 500 0 0 {name=l34 sig_type=std_logic lab=boostp}
 C {sky130_fd_pr/nfet_01v8.sym} 460 500 0 0 {name=MBMB L=4 W=16 nf=16 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -169,7 +171,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 460 380 0 0 {name=MSWN L=0.15 W=1 nf=1 mult=1 mod
 T {switch} 500 420 0 0 0.2 0.2 {}
 N 480 410 480 470 {lab=boostn}
 C {lab_pin.sym} 480 350 0 1 {name=l38 sig_type=std_logic lab=pbias}
-C {lab_pin.sym} 440 380 0 0 {name=l39 sig_type=std_logic lab=BYP}
+C {lab_pin.sym} 440 380 0 0 {name=l39 sig_type=std_logic lab=BOOST}
 C {lab_pin.sym} 480 380 0 1 {name=l40 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 480 440 0 1 {name=l41 sig_type=std_logic lab=boostn}
 T {INPUT STAGE} 1300 -120 0 0 0.4 0.4 {}
@@ -353,3 +355,30 @@ C {lab_pin.sym} 1880 1350 0 0 {name=l120 sig_type=std_logic lab=VSS}
 C {capa.sym} 2000 1320 0 0 {name=CW9 m=1 value=2f}
 C {lab_pin.sym} 2000 1290 0 0 {name=l121 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 2000 1350 0 0 {name=l122 sig_type=std_logic lab=VSS}
+T {READY} 2200 1500 0 0 0.4 0.4 {}
+T {RDY rises once the tail carries about half its current, and the phase logic waits for it, so the first ramp never runs past a comparator that is still slewing its bias.} 2200 1530 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2300 1640 0 0 {name=MRDP L=8 W=2 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {two tail units} 2340 1600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 1760 0 0 {name=MRDN L=4 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {one IB unit} 2340 1800 0 0 0.2 0.2 {}
+N 2320 1670 2320 1730 {lab=rdyn}
+C {lab_pin.sym} 2320 1610 0 1 {name=l200 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2320 1640 0 1 {name=l201 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2280 1640 0 0 {name=l202 sig_type=std_logic lab=tailg}
+C {lab_pin.sym} 2280 1760 0 0 {name=l203 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 2320 1760 0 1 {name=l204 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2320 1790 0 1 {name=l205 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2480 1760 0 0 {name=MRDOFF L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {low while ENI is low} 2520 1800 0 0 0.2 0.2 {}
+N 2320 1700 2500 1700 {lab=rdyn}
+N 2500 1700 2500 1730 {lab=rdyn}
+C {lab_pin.sym} 2460 1760 0 0 {name=l206 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 2500 1760 0 1 {name=l207 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2500 1790 0 1 {name=l208 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2400 1700 0 1 {name=l209 sig_type=std_logic lab=rdyn}
+N 2500 1700 2660 1700 {lab=rdyn}
+C {sky130_stdcells/buf_1.sym} 2700 1700 0 0 {name=XRDY VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 2740 1700 0 1 {name=l210 sig_type=std_logic lab=RDY}

@@ -172,3 +172,95 @@ the internal nodes saved, the pass gate, the filtered gate and the filtered refe
 steady after 18 us while the threshold still rose by 1.6 mV, so the threshold loop was still
 integrating an error. That run still had the old threshold initial condition, but the trim
 bench has none and drifts all the same. The cause is not found yet, and the trim row is listed.
+
+## Cs lagged the ramp at low supply (the supply row's miss)
+
+The loop regulates the sample that Cs holds, not the ramp. With minimum regular nfet_01v8
+switches the track path had a time constant near 22 ns at ss_cold and 1.62 V, and the sample
+was taken about 1 ns after steer-off, so Cs stood 41 mV short of the ramp. The lag follows the
+switches' gate drive, so the frequency moved by -2.72% from 1.8 V to 1.62 V at ss_cold. The new
+ramp's Cs also joined before the sample and pulled on the VREF node while the stopping ramp's
+Cs still tracked.
+
+Fix: the ramp-side switches (steer, mux, track, bottom plate) are short nfet_01v8_lvt, a gap
+of two RC stages (res_high_po with a 5x5 MIM, an inversion between them so that both ramps get
+the same gap) follows steer-off, the bottom plate opens first and takes the sample, and the
+new ramp's Cs joins only after it. The `track` bench (its own row, track_lag_mv under 0.1 mV)
+shows a lag of 0.016 mV at tt, 0.040 mV at ss_cold and 0.0065 mV at ff_hot, with a gap of
+148 ns against a time constant of 8.2 ns at ss_cold. The `supply` bench at ss_cold then gave
++0.007% at 1.62 V (signoff sim of `supply` at ss_cold on the ramp branch, before the other
+blocks were merged).
+
+Two steps on the way failed: one RC stage still left 0.23 mV at ss_cold, because Cs also
+follows the VREF node while it relaxes through its 10 kOhm source, and 20x20 MIM stages drew
+about 3 uA, because each stage charges its capacitor from VDD once a period.
+
+## The comparator's pair was in triode at ff_hot
+
+The lvt nfet mirror load (W 1, L 8) held the pair's drains near 0.9 V at ff_hot, leaving 46 mV
+of Vds against about 97 mV of Vdsat with the threshold at 0.45 V. The comparator then had a
+gain near one and 78 nV/rtHz, and its 0.1 pF tail filter had a corner near 10 MHz.
+
+Fix: the pair is W 80 L 0.5 lvt pfet with its input on the diode side, the load is W 16 L 2
+lvt with 40 kOhm of res_high_po degeneration (the plain nfet mirror gave 3.6 times the pair's
+noise power), a CMOS inverter is the gain stage, the tail is 16 strong-inversion units of the
+bias diode (4 uA at 0.25 uA of IB), and its bias is filtered by a stack of sixteen long nfets
+and 13 pF of pfet MOS capacitor (2 to 3 kHz). The `cmp` bench gives 38 mV of pair margin at
+ff_hot (Vdsat taken as 2 n UT), 134.8 ns of delay at ss_cold and 4.3 to 4.4 uA.
+
+On the way the whole circuit gave a single clock edge: an nfet alone could not pull the filter
+node down from VDD through its body effect, and 13 pF slewed at 0.25 uA for tens of
+microseconds. The bypass switch is now a transmission gate, and sixteen extra bias units run
+while BYP is high, so the filter settles in about 3 us.
+
+Not met: 27.9 nV/rtHz at tt and 35.1 at ff_hot against 25. At a 4 uA tail the pair alone gives
+about 30 nV/rtHz, and 25 nV/rtHz at ff_hot would take about 8 uA, which the supply-current
+limit does not leave.
+
+## The integrator's recycled loads were noisy
+
+The recycled loads were W 1 L 4 (W/L 1/4), so their gm was close to the input pair's and their
+noise reached the threshold at full weight. Fix: each load is two nfet_01v8 W 1 L 20 in series
+(W/L 1/40), the input pair is W 20 L 4, the recycling ratio is 2 with a five-unit tail, Cint is
+12 pF (1.8 pF alone during the bypass, 10.2 pF joining after it), and a 50 kHz RC (three
+res_high_po_0p35 L 88 and 12 pF) sits between the OTA output VO and VTH, shorted while BYP is
+high. The `integ` bench, biased from `damclk_vi_mirror` at codes 0 and 127 with the real Cs
+switches, gives at least 92.5 degrees at every corner.
+
+Kit limits met on the way: no model bin past L = 20 um, and nfet_01v8 W 0.42 L 20 fails the
+model's parameter check at ss (the cascode-bias device is L 16). The threshold line of the
+jitter estimate is still 39 to 53 ppm against the plan's 35, since at 1.4 uA the OTA's white
+noise sets it within the 50 kHz band.
+
+## Supply steps inside one start did not settle at once
+
+The plan stepped the supply inside one start, expecting the frequency to follow at once
+because the gate filter is tied to VDD. A `supply` run at ss_cold with 1.8, 1.62 and 1.98 V in
+one start (before the ramp repair) showed the period moving by 3% over about 30 cycles after
+each step: the comparator's delay changes with the supply, and the threshold loop takes that
+up with a time constant near 10 us, since k is about 1/24. The two windows after each step
+differed by 2.4%, and the bench failed as it should. Each level is now its own start from EN,
+and the three starts run side by side.
+
+## Benches read before settling
+
+The earlier benches read the frequency in cycles 18 to 26, inside the fast-filter span, at one
+code for every corner. Every whole-circuit bench now finds its corner's code from the string's
+operating point (the code whose 2RC is nearest 1 us), reads after the fast-filter span and
+fails unless two windows of two periods, twenty periods apart, agree within 0.05%
+(`measure::settled_frequency`, with its tests in `tests/measure.test`).
+
+## The jitter estimate weighted the threshold noise wrongly
+
+The threshold line used 4 sin^2(pi f T), as if the two threshold samples of a period were
+independent. Each half period runs from reset to the threshold, so the period is the sum of
+two samples half a period apart, and slow threshold noise counts twice: 4 cos^2(pi f T/2). The
+lines now live in `tcl/measure.tcl` with known-answer tests (white noise, a DC offset that
+gives 2 v/slope, a factor of two and a swapped sign caught), densities start at 10 Hz, Cnode
+includes the comparator's gate, and td comes from the comparator biased from the converter
+and loaded by its flip-flop.
+
+The comparator's tail noise cannot be seen by .noise at balance, where the tail is common
+mode. The jitter bench reads it with the pair steered wholly into the diode side, across the
+diode's 40 kOhm degeneration, less that resistor's own 4kTR, and moves the edge by td times
+the tail's relative noise over the band from the loop's bandwidth to 1/(2 td).
