@@ -58,7 +58,7 @@ Vramp ramp_hold 0 0.6
 
 * LOOP UNDER TEST
 xiota vdd 0 0 inn vo ib_int damclk_integ_ota
-xinteg vdd 0 vg vo vth vref enib byp damclk_integ
+xinteg vdd 0 vg vo vth vref enib byp 0 damclk_integ
 Ccmp vth 0 10f
 
 * Cs ON THE VIRTUAL GROUND OR HELD
@@ -89,7 +89,7 @@ Vidd vdd vdd_packet 0
 Venib_packet enib_packet_source 0 pwl(0 {vdd} 1u {vdd} 1.005u 0)
 Renib_packet enib_packet_source enib_packet 1k
 xiota_packet vdd_packet 0 0 vg_packet vo_packet ib_packet damclk_integ_ota
-xinteg_packet vdd 0 vg_packet vo_packet vth_packet vref enib_packet 0 damclk_integ
+xinteg_packet vdd 0 vg_packet vo_packet vth_packet vref enib_packet 0 0 damclk_integ
 Ccmp_packet vth_packet 0 10f
 
 * 0.5 pF stepped by 0.2 V while joined to VG, top plate cleared between packets

@@ -64,7 +64,7 @@ xff out 0 vdrv 0 0 vdrv vdrv q qn sky130_fd_sc_hd__dfrbp_1
 Vo vo 0 0.55
 Iint vdrv vg 4u
 Venib enib 0 pwl(0 {vdd} 0.2u {vdd} 0.202u 0)
-xinteg vdrv 0 vg vo vth vref enib 0 damclk_integ
+xinteg vdrv 0 vg vo vth vref enib 0 0 damclk_integ
 .control
 tran 1n 2u 0 1n
 meas tran ta when v(xramp.ramp)=0.1 rise=1
@@ -108,7 +108,7 @@ xcmp vdd 0 inp inn ib_cmp eni byp byp out rdy damclk_cmp
 xff out 0 vdd 0 0 vdd vdd q qn sky130_fd_sc_hd__dfrbp_1
 
 xiota vdd 0 0 vgi vo ib_int damclk_integ_ota
-xinteg vdd 0 vg vo vth vref enib 0 damclk_integ
+xinteg vdd 0 vg vo vth vref enib 0 0 damclk_integ
 Vbreak vgi vg 0
 Vshift vo vo_shift 0.5
 Lhold vo_shift vg 1e12

@@ -11,7 +11,8 @@ set levels {1.8 1.62 1.98}
 set names {}
 foreach level $levels {
     set name level_[string map {. p} $level]
-    circuit::prepare $name $code [circuit::record $law $code] [list supply "{$level + 0}"]
+    circuit::prepare $name $code [circuit::record $law $code] \
+        [list supply "{$level + 0}" half [expr {$level / 2}]]
     lappend names $name
 }
 circuit::run $names

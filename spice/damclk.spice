@@ -25,7 +25,7 @@ xrampb VSS ichg VREF vg cmpin rst_b steer_b track_b bref_b dump_b mux_b damclk_r
 * THRESHOLD LOOP
 xcmp VDD VSS cmpin vth ib_cmp env byp boost cmp rdy damclk_cmp
 xiota VDD VSS VSS vg vo ib_int damclk_integ_ota
-xinteg VDD VSS vg vo vth VREF enib byp damclk_integ
+xinteg VDD VSS vg vo vth VREF enib byp fast damclk_integ
 
 * PHASE LOGIC
 xphase VDD VSS EN vok rdy cmp env envb eni enib byp boost fast CLK

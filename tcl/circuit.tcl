@@ -146,13 +146,15 @@ proc circuit::rc {law code} {
 
 # WHOLE CIRCUIT
 # One start of the macro in its fixture. Settings may give the supply, VREF and EN sources as
-# PWL texts, uic for a start from 0 V, and control lines to put before the transient (alter,
-# option temp). Reading gives the times, CLK, the supply current, the threshold and FAST.
-proc circuit::prepare {name code record {settings {}}} {
+# PWL texts, uic for a start from 0 V, the level at which FAST is read, and control lines to
+# put before the transient (alter, option temp). The record ends a given number of periods after
+# the fast-filter span, the period taken from the span itself (sixteen periods), and never
+# later than $limit. Reading gives the times, CLK, the supply current, the threshold and FAST.
+proc circuit::prepare {name code limit {settings {}}} {
     variable root
-    set settings [dict merge {
-        supply "{vdd}" vref 0.6 en "pwl(0 0 20n 0 22n {vdd})" uic "" before ""
-    } $settings]
+    variable vdd
+    set settings [dict merge [list supply "{vdd}" vref 0.6 en "pwl(0 0 20n 0 22n {vdd})" \
+        uic "" before "" half [expr {$vdd / 2}] periods 24.5] $settings]
     dict with settings {}
     write $name "
 .include [file join $root spice damclk_phase.spice]
@@ -169,8 +171,19 @@ xfix vdd vdrv vref en_src clk damclk_fixture
 
 .control
 $before
+* The first stop is entry 1 and the four saved vectors are entries 2 to 5, which delete counts.
+stop when v(xfix.xdut.fast) > $half
 save v(clk) i(vdd) v(xfix.xdut.vth) v(xfix.xdut.fast)
-tran 1n $record 0 1n $uic
+tran 1n $limit 0 1n $uic
+let t_fast = time\[length(time) - 1\]
+delete 1
+stop when v(xfix.xdut.fast) < $half
+resume
+let t_span = time\[length(time) - 1\]
+let t_end = t_span + $periods*(t_span - t_fast)/16
+delete 6
+stop when time > \$&t_end
+resume
 wrdata $name.txt v(clk) i(vdd) v(xfix.xdut.vth) v(xfix.xdut.fast)
 .endc
 .end
@@ -214,8 +227,8 @@ proc circuit::later_window {edges from} {
     return [list [lindex $edges [expr {$first + 20}]] [lindex $edges [expr {$first + 22}]]]
 }
 
-# A record that holds the span, the first edge after it and both windows (55 periods) and the
-# start from EN, at a period up to 6% longer than the law's 2RC.
-proc circuit::record {law code {periods 57}} {
-    return [expr {$periods * [rc $law $code] * 1.06}]
+# The longest record allowed: the span, both windows and the start at a period 30% longer than
+# the law's 2RC, and 8 us of waiting for the comparator's bias.
+proc circuit::record {law code} {
+    return [expr {58 * [rc $law $code] * 1.3 + 8e-6}]
 }

@@ -12,6 +12,7 @@ C {iopin.sym} -400 -220 0 0 {name=p5 lab=VTH}
 C {ipin.sym} -400 -200 0 0 {name=p6 lab=VREF}
 C {ipin.sym} -400 -180 0 0 {name=p7 lab=ENIB}
 C {ipin.sym} -400 -160 0 0 {name=p8 lab=BYP}
+C {ipin.sym} -400 -140 0 0 {name=p9 lab=FAST}
 T {INTEGRATING CAPACITORS} 0 -120 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=CINT1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l9 lab=VG}
@@ -20,12 +21,12 @@ T {1.8 pF alone while the bypass runs, k near 1/4} -60 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 0 0 0 {name=CINT2 model=cap_mim_m3_1 W=41 L=41 MF=1 spiceprefix=X}
 C {lab_pin.sym} 200 -30 0 0 {name=l11 lab=cx}
 C {lab_pin.sym} 200 30 0 0 {name=l12 lab=VO}
-T {10.2 pF joins after the bypass, 12 pF in all} 140 45 0 0 0.2 0.2 {}
+T {3.4 pF joins after the bypass (k near 1/10 for the fast-filter span), 6.8 pF after the span, 12 pF in all} 140 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 350 0 0 0 {name=CINT3 model=cap_mim_m3_1 W=41 L=41 MF=1 spiceprefix=X}
-C {lab_pin.sym} 350 -30 0 0 {name=l13 lab=cx}
+C {lab_pin.sym} 350 -30 0 0 {name=l13 lab=cx2}
 C {lab_pin.sym} 350 30 0 0 {name=l14 lab=VO}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 500 0 0 0 {name=CINT4 model=cap_mim_m3_1 W=41 L=41 MF=1 spiceprefix=X}
-C {lab_pin.sym} 500 -30 0 0 {name=l15 lab=cx}
+C {lab_pin.sym} 500 -30 0 0 {name=l15 lab=cx2}
 C {lab_pin.sym} 500 30 0 0 {name=l16 lab=VO}
 T {Bottom plates on VO keep their parasitic off VG.} 200 90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 0 0 0 {name=MJOIN L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
@@ -124,3 +125,54 @@ C {lab_pin.sym} 900 810 0 0 {name=l68 lab=VSS}
 C {capa.sym} 1050 780 0 0 {name=CW4 m=1 value=3f}
 C {lab_pin.sym} 1050 750 0 0 {name=l69 lab=cx}
 C {lab_pin.sym} 1050 810 0 0 {name=l70 lab=VSS}
+T {SECOND JOIN} 1300 -120 0 0 0.3 0.3 {}
+T {The last 6.8 pF joins only when the fast-filter span ends, so that the loop takes up the steps at the end of the bypass at k near 1/10 instead of 1/24.} 1300 -90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 0 0 0 {name=MJOIN2 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1320 -30 0 0 {name=l300 lab=VG}
+C {lab_pin.sym} 1320 30 0 0 {name=l301 lab=cx2}
+C {lab_pin.sym} 1280 0 0 0 {name=l302 lab=join2}
+C {lab_pin.sym} 1320 0 0 0 {name=l303 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1450 0 0 0 {name=MHOLD2 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1470 -30 0 0 {name=l304 lab=cx2}
+C {lab_pin.sym} 1470 30 0 0 {name=l305 lab=VSS}
+C {lab_pin.sym} 1430 0 0 0 {name=l306 lab=hold2}
+C {lab_pin.sym} 1470 0 0 0 {name=l307 lab=VSS}
+T {join2 = NOR(BYP, FAST)} 1600 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1650 0 0 0 {name=MNP1 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1670 -30 0 0 {name=l308 lab=VDD}
+C {lab_pin.sym} 1630 0 0 0 {name=l309 lab=BYP}
+C {lab_pin.sym} 1670 0 0 0 {name=l310 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1650 100 0 0 {name=MNP2 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+N 1670 30 1670 70 {lab=nor_mid}
+C {lab_pin.sym} 1630 100 0 0 {name=l311 lab=FAST}
+C {lab_pin.sym} 1670 100 0 0 {name=l312 lab=VDD}
+N 1670 130 1670 170 {lab=join2}
+C {sky130_fd_pr/nfet_01v8.sym} 1650 200 0 0 {name=MNN1 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1630 200 0 0 {name=l313 lab=BYP}
+C {lab_pin.sym} 1670 230 0 0 {name=l314 lab=VSS}
+C {lab_pin.sym} 1670 200 0 0 {name=l315 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 200 0 0 {name=MNN2 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+N 1670 150 1820 150 {lab=join2}
+N 1820 150 1820 170 {lab=join2}
+C {lab_pin.sym} 1780 200 0 0 {name=l316 lab=FAST}
+C {lab_pin.sym} 1820 230 0 0 {name=l317 lab=VSS}
+C {lab_pin.sym} 1820 200 0 0 {name=l318 lab=VSS}
+C {lab_pin.sym} 1740 150 0 1 {name=l319 lab=join2}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 0 0 0 {name=MHP L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 2020 -30 0 0 {name=l320 lab=VDD}
+C {lab_pin.sym} 2020 0 0 0 {name=l321 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 100 0 0 {name=MHN L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 2020 130 0 0 {name=l322 lab=VSS}
+C {lab_pin.sym} 2020 100 0 0 {name=l323 lab=VSS}
+N 1980 0 1980 100 {lab=join2}
+C {lab_pin.sym} 1980 50 0 0 {name=l324 lab=join2}
+N 2020 30 2020 70 {lab=hold2}
+C {lab_pin.sym} 2020 50 0 1 {name=l325 lab=hold2}
