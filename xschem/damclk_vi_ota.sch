@@ -52,29 +52,29 @@ C {lab_pin.sym} 620 -330 0 0 {name=l24 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 580 -300 0 0 {name=l25 sig_type=std_logic lab=dio}
 C {lab_pin.sym} 620 -270 0 0 {name=l26 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 620 -300 0 0 {name=l27 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -120 0 0 {name=M2 L=4 W=16 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -120 0 0 {name=M2 L=4 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 320 -150 0 0 {name=l28 sig_type=std_logic lab=dio}
 C {lab_pin.sym} 280 -120 0 0 {name=l29 sig_type=std_logic lab=INN}
 C {lab_pin.sym} 320 -90 0 0 {name=l30 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 320 -120 0 0 {name=l31 sig_type=std_logic lab=VSS}
-T {INN on the diode side, so STR up raises OUT. W 16 keeps Vgs low enough to leave the tail in saturation at ss_cold} 350 -130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 -120 0 0 {name=M1 L=4 W=16 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {INN on the diode side, so STR up raises OUT} 350 -130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 -120 0 0 {name=M1 L=4 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 620 -150 0 0 {name=l32 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 580 -120 0 0 {name=l33 sig_type=std_logic lab=VREFF}
 C {lab_pin.sym} 620 -90 0 0 {name=l34 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 620 -120 0 0 {name=l35 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 450 60 0 0 {name=MT1 L=4 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 450 60 0 0 {name=MT1 L=4 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 470 30 0 0 {name=l36 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 430 60 0 0 {name=l37 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 470 90 0 0 {name=l38 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 470 60 0 0 {name=l39 sig_type=std_logic lab=VSS}
-T {tail 2 x IB, W 4 for a low Vdsat} 500 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 650 60 0 0 {name=MT2 L=4 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {tail 2 x IB} 500 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 650 60 0 0 {name=MT2 L=4 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 670 30 0 0 {name=l40 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 630 60 0 0 {name=l41 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 670 90 0 0 {name=l42 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 670 60 0 0 {name=l43 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 250 60 0 0 {name=MB L=4 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 250 60 0 0 {name=MB L=4 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 270 30 0 0 {name=l44 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 230 60 0 0 {name=l45 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 270 90 0 0 {name=l46 sig_type=std_logic lab=VSS}
