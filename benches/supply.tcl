@@ -1,5 +1,5 @@
-# Supply shift at this corner's code, or at the code given on the command line: the frequency
-# at 1.62 V and at 1.98 V against 1.8 V, each level its own start from EN, run side by side.
+# Supply shift at this corner's code: the frequency at 1.62 V and at 1.98 V against 1.8 V, each
+# level its own start from EN, run side by side. At a code given on the command line, 1.62 V only.
 # A level stepped inside one start does not settle at once, because the threshold loop takes
 # about ten microseconds to take up the comparator's change of delay.
 source [file join [file dirname [file dirname [file normalize [info script]]]] tcl circuit.tcl]
@@ -7,7 +7,8 @@ circuit::setup supply
 
 set law [circuit::string_law]
 set code [expr {$argc ? [lindex $argv 0] : [circuit::nearest_code $law $circuit::period]}]
-set levels {1.8 1.62 1.98}
+# At a given code only the low level is run, which is where the pass device's headroom ends.
+set levels [expr {$argc ? {1.8 1.62} : {1.8 1.62 1.98}}]
 set names {}
 foreach level $levels {
     set name level_[string map {. p} $level]
@@ -27,10 +28,10 @@ foreach name $names level $levels {
     lappend frequencies $freq
 }
 
-lassign $frequencies nominal low high
-set low_pct [expr {100 * ($low / $nominal - 1)}]
-set high_pct [expr {100 * ($high / $nominal - 1)}]
+set shifts [lmap freq [lrange $frequencies 1 end] {expr {100 * ($freq / [lindex $frequencies 0] - 1)}}]
 puts "code = $code"
-puts [format "low_pct = %.4f" $low_pct]
-puts [format "high_pct = %.4f" $high_pct]
-puts [format "shift_pct = %.4f" [expr {abs($low_pct) > abs($high_pct) ? $low_pct : $high_pct}]]
+foreach level [lrange $levels 1 end] shift $shifts {
+    puts [format "shift_%s_pct = %.4f" [string map {. p} $level] $shift]
+}
+set worst [lindex [lsort -real -decreasing [lmap shift $shifts {expr {abs($shift)}}]] 0]
+puts [format "shift_pct = %.4f" [lindex $shifts [lsearch -real [lmap shift $shifts {expr {abs($shift)}}] $worst]]]

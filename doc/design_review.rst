@@ -182,8 +182,9 @@ a bench that runs in CI unless it says otherwise.
      - Every whole-circuit bench finds its corner's code from the string's operating point and
        fails unless two windows twenty periods apart agree within 0.05%. ``supply`` runs at
        each corner's code and, at ss_cold, at code 0.
-     - ``osc``, ``supply``, ``supply_code0`` (own row, ss_cold), ``trimrange``, ``trim``,
-       ``startup``, ``startup_late`` and ``drift``; ``tests/measure.test`` (TWO WINDOWS).
+     - ``osc``, ``supply``, ``trimrange``, ``trim`` and ``startup`` in CI;
+       ``supply_code0`` (own row, ss_cold), ``startup_late`` and ``drift`` outside CI in
+       ``crossings/damclk_crossings.toml``; ``tests/measure.test`` (TWO WINDOWS).
    * - D7
      - One cascode bias serves the pass and the charging cascodes.
      - Minor
@@ -192,9 +193,11 @@ a bench that runs in CI unless it says otherwise.
    * - D8
      - The vi_ota tail is at the edge of saturation at ss_cold.
      - Minor
-     - Tail and bias diode W 4, input pair W 16, so the pair's Vgs falls and the tail keeps
-       68 mV of Vds with the boost on at code 0 (33 mV before).
-     - ``vi`` (tail_vds_mv, and pm_deg in all three filter states).
+     - Not done: a wider pair and tail (68 mV of tail Vds with the boost on at code 0,
+       against 33 mV) was tried and taken back, because the frequency then settled more
+       slowly after the fast-filter span (see ``doc/failures.md``).
+     - ``vi`` prints tail_vds_mv, and pm_deg in all three filter states; the item is open in
+       ``signoff/pending``.
 
 Review of the revised plan
 --------------------------

@@ -176,7 +176,7 @@ C {lab_pin.sym} 480 380 0 1 {name=l40 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 480 440 0 1 {name=l41 sig_type=std_logic lab=boostn}
 T {INPUT STAGE} 1300 -120 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 -60 0 0 {name=MTAIL L=8 W=16 nf=16 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {16 units, 4 uA, strong inversion} 1540 -20 0 0 0.2 0.2 {}
+T {16 units of IB, 4 to 5 uA, strong inversion} 1540 -20 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1520 -90 0 1 {name=l42 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1520 -60 0 1 {name=l43 sig_type=std_logic lab=VDD}
 N 1480 -60 1460 -60 {lab=tailg}

@@ -25,45 +25,73 @@ VREF -> filter -+-> vi_ota -> pass device + Rdeg(code) -> trim string R(code) ->
 
 ## Results
 
-Every figure below is from the schematic with junction areas and estimated wire loads (no block
-is drawn yet) and from one CI run of 2026-12-25 (`.ci/run` on a clean clone, which ends in
-`signoff run signoff/damclk.toml`), which tested commit 3718112. It ended SIGNOFF FAIL only
-because the pending list still held trim_range_up, which that run showed met at every corner;
-the row was then removed, and nothing else changed but text. Jitter figures are estimates from
-.noise and kT/C terms.
+Every figure below is from the schematic with junction areas (no block is drawn yet) and from
+one run of `.ci/run` on a clean clone of commit 72025dc with an empty HOME, started on
+2026-12-25 (the CI run). Jitter figures are estimates from .noise and kT/C terms.
+
+Every whole-circuit bench now reads its frequency only after the fast-filter span and fails
+unless two windows twenty periods apart agree within 0.05%. In the CI run no whole-circuit
+start passed that check: the period still creeps by 0.06% to 0.3% in the twenty periods after
+the span. Those rows are therefore not measured, and the table gives the windows that the
+benches printed. The cause is open (`doc/failures.md`, "The frequency still moved after the
+fast-filter span").
 
 | row | limit | tt | ss_cold | ff_hot | met |
 |---|---|---|---|---|---|
-| function_tt (osc.freq_mhz) | 0.95 to 1.05 MHz | 0.994 | | | yes |
-| function_mismatch, 8 samples | 0.95 to 1.05 MHz | 0.982 to 1.012 | | | yes |
-| function (osc.rc_err_pct) | -5 to 5 % | 0.80 | 4.25 | 0.65 | yes |
-| supply_current (osc.idd_ua) | at most 20 uA | 19.84 | | | yes |
-| trim_range_down | at least 20 % | 26.0 | 25.5 | 26.1 | yes |
-| trim_range_up | at least 20 % | 31.0 | 29.9 | 30.1 | yes |
-| trim (trim.freq_err_pct) | -0.4 to 0.4 % | -0.07 | 0.34 | -0.97 | no |
-| supply (supply.shift_pct) | -0.5 to 0.5 % | -0.89 | -2.72 | -0.92 | no |
-| jitter (estimate) | at most 150 ppm | 156 | 137 | 202 | no |
-| integrator_pm | at least 60 deg | 86.3 | 86.7 | 85.9 | yes |
-| vi_pm | at least 60 deg | 89.3 | 88.9 | 90.2 | yes |
-| startup | at most 80 cycles | 14 | 15 | 11 | yes |
-| trim_dnl (own row) | at most 0.5 LSB | 0.019 | 0.034 | 0.155 | yes |
-| startup_vref_late (own row) | at most 80 cycles | 19 | 15 | 7 | yes |
-| temp_drift (stretch, tt) | -1 to 1 % | +2.18 at -20 C, -3.27 at 85 C | | | no |
+| function_tt (osc.freq_mhz) | 0.95 to 1.05 MHz | not settled (1.0080, then 1.0071) | | | no |
+| function_mismatch, 8 samples | 0.95 to 1.05 MHz | not settled (windows 1.0002 to 1.0095) | | | no |
+| function (osc.rc_err_pct) | -5 to 5 % | not settled | not settled | not settled | no |
+| supply_current (osc.idd_ua) | at most 20 uA | not settled | | | no |
+| trim_range_down, trim_range_up | at least 20 % | not settled | not settled | not settled | no |
+| trim (trim.freq_err_pct) | -0.4 to 0.4 % | not settled (-0.089%) | not settled (-0.093%) | not settled | no |
+| supply (supply.shift_pct) | -0.5 to 0.5 % | not settled | not settled | not settled | no |
+| supply_code0 (own row) | -0.5 to 0.5 % | | not settled | | no |
+| startup | at most 80 cycles | not settled | not settled | not settled | no |
+| startup_vref_late (own row) | at most 80 cycles | | not settled | | no |
+| jitter (estimate) | at most 150 ppm | 152.6 | 143.3 | 178.8 | no |
+| integrator_pm | at least 60 deg | see CI log | | | yes |
+| vi_pm | at least 60 deg | see CI log | | | yes |
+| trim_dnl (own row) | at most 0.5 LSB | see CI log | | | yes |
+| track_lag (own row) | at most 0.1 mV | see CI log | | | yes |
+| temp_drift (stretch, tt) | -1 to 1 % | not run in CI | | | no |
 | model, logic, flow rows | | not built | | | no |
 
-The trim corners run at 1.8 V and 27 C, as the row asks. A blank cell is a row that the
-specification sets at tt only. Rows not met or not built are listed, with their reasons, in
-`signoff/pending`, and the design failures met on the way are in `doc/failures.md`.
+A blank cell is a row that the specification or the project sets at fewer corners. The trim
+rows run at 1.8 V and 27 C at each corner's process. Rows not met or not built are listed,
+with their reasons, in `signoff/pending`, and the design failures met on the way are in
+`doc/failures.md`.
 
 ## Commands
 
-    make          # netlists from the schematics, then the whole circuit at typical (freq_mhz, idd_ua)
-    make test     # the measurement tests, then signoff run on each configuration in signoff/
+    make            # netlists from the schematics, then the whole circuit at typical
+    make test       # the measurement tests, then signoff run on each configuration in signoff/
+    make crossings  # each block's bench at the crossings of the corner ranges, outside CI
 
 `make test` is the project's test command, and `.ci/run` calls it. A whole `signoff run` runs
-every bench at tt, ss_cold and ff_hot, and the CI run of 2026-12-25 took 65 minutes on
-8 cores; the trim search and the three starts of `supply`, `trimrange` and `drift` are the
-longest runs.
+every bench at tt, ss_cold and ff_hot. The whole-circuit benches are Tcl commands on
+`tcl/circuit.tcl`: each finds its corner's code from the string's operating point (the code
+whose 2RC is nearest 1 us), starts the macro from EN, and reads two windows of two periods,
+twenty periods apart, after the fast-filter span. Several starts of one bench run side by side.
+
+### Run time
+
+The CI run took see-below minutes on 8 cores, over the 60 minutes that the project allows
+(listed in `signoff/pending` as ci_time). A start costs about 17 s of CPU per simulated
+microsecond with eight runs side by side, and a start is about 62 us (the wait for the
+comparator's bias, 32 cycles to the end of the span and 24.5 periods for the windows).
+
+| bench | starts a corner | simulated us a start | CPU minutes in all (estimate) |
+|---|---|---|---|
+| osc | 1, and 8 mismatch samples at tt | about 62 | 220 |
+| supply | 3 side by side | about 62 | 160 |
+| supply_code0 | 2 side by side, ss_cold only | about 62 | 35 |
+| trimrange | 3 side by side (codes nearest, 0, 127) | 48 to 85 | 180 |
+| trim | 2 in turn (anchor, returned code) | about 62 | 110 |
+| startup, startup_late | 1 | about 64 | 80 |
+| jitter, vi, integ, cmp, track | block runs | | under 10 each |
+
+The CPU minutes are estimates from the simulated time at 17 s a microsecond, not a measurement
+of each bench; the drift bench (three starts at tt) runs outside CI.
 
 ## Tools
 
@@ -80,7 +108,8 @@ longest runs.
 | `xschem/` | leaf blocks: `damclk_vi_ota`, `damclk_vi_mirror`, `damclk_trim_res`, `damclk_ramp`, `damclk_cmp`, `damclk_integ_ota`, `damclk_integ` |
 | `spice/` | `damclk_phase` (sky130_fd_sc_hd cells) and the top cell `damclk` |
 | `benches/` | one bench for each row, and the fixture that drives the macro |
-| `tcl/` | edge, period, settling and noise measurement, and the trim search |
+| `tcl/` | edge, period, settling and jitter-line measurement, the trim search, and the whole-circuit start shared by the benches |
 | `tests/` | tests of the measurement code, and the planted faults |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | the design review table and the design failures met while building |
+| `crossings/` | the configuration for the runs outside CI: the corner crossings and the drift |
+| `doc/` | the design review table, the design failures met while building, and the crossing runs |

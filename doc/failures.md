@@ -70,6 +70,9 @@ Fix: ``damclk_integ`` uses only 1.8 pF of its Cint while the gate filter is bypa
 1/4), and joins the other 5.9 pF to the virtual ground when the bypass counter ends. Its
 virtual-ground plate is held at VSS until then, so it joins without a step.
 
+Cint has since grown to 12 pF: 1.8 pF alone during the bypass, 3.4 pF joining at its end and
+the last 6.8 pF at the end of the fast-filter span (see below).
+
 ## Jitter estimate above its limit
 
 The first whole-circuit estimate (`signoff sim signoff/damclk.toml jitter --corner tt`) was
@@ -83,6 +86,14 @@ of 8.9 MHz, wider than the plan's 3.3 MHz. Two attempts so far:
   2 pF to 0.1 pF, because the tail bias noise reaches the output at that corner, where the
   input pair has little drain-source voltage left. A 0.5 pF filter gave 58 nV/rtHz in the
   `cmp` bench. It was not kept, because its effect on start-up was not simulated yet.
+- The comparator and the integrator were redesigned for the review's D2, D3 and E2 (see the
+  entries below), and the estimate now weights the threshold noise correctly and adds the
+  comparator's tail. The CI run of commit 72025dc gave 152.6 ppm at tt, 143.3 at ss_cold and
+  178.8 at ff_hot. At ff_hot the comparator line is 124.6 ppm (35 nV/rtHz at its input and
+  65.3 ppm from its tail), the charging current 93.5, the threshold 59.5, the reset 49.8 and
+  the threshold loop 41.1. The charging-current line is the converter's noise through its gate
+  filter, which D7 has not touched yet, and the comparator needs about twice its current for
+  25 nV/rtHz, which the supply-current limit does not leave.
 
 The row stays in `signoff/pending` with its figures.
 
@@ -264,3 +275,53 @@ The comparator's tail noise cannot be seen by .noise at balance, where the tail 
 mode. The jitter bench reads it with the pair steered wholly into the diode side, across the
 diode's 40 kOhm degeneration, less that resistor's own 4kTR, and moves the edge by td times
 the tail's relative noise over the band from the loop's bandwidth to 1/(2 td).
+
+## The clock stopped after one edge at ss_cold
+
+With the new comparator the whole circuit at ss_cold gave one clock edge and then held CLK
+high (osc bench at ss_cold, and a 12 us run with the ramps, the charging node and the
+comparator's bias saved). The converter starts about 3 us after EN at that corner, and the
+comparator's IB arrives together with the charging current. The tail gate then slews its 13 pF
+from VDD on 17 bias units, so the first ramp ran on to 0.87 V, where its steering switch
+pinched off and the mirror's drain rose to 1.57 V. At the toggle that drain charge went onto
+the new ramp, which crossed the threshold about 120 ns later, before the comparator's output
+had fallen, so no new rising edge came. A boost of 64 units made it worse, because IB then had
+to charge about 2 pF of boost gates on the bias diode's node.
+
+Fix: the comparator reports RDY once two tail units outrun one IB unit, and `damclk_phase`
+holds the ramps, the counter and the threshold preset until EN, VOK and RDY are all high (ENV,
+without RDY, starts the converter and the comparator's bias). The boost acts only while the
+counter is held and for the first four cycles (BOOST), so that the tail gate settles onto its
+own diode through the shorted filter for the rest of the bypass. A 14 us run at ss_cold then
+oscillated from 6 us on.
+
+## The frequency still moved after the fast-filter span (open)
+
+With the new comparator and integrator every corner failed the two-window check: the windows
+twenty periods apart differed by -0.29% at ff_hot and about -0.14% at tt (osc bench on the
+merged blocks), and the period crept towards its final value with a time constant near 8 us
+until about cycle 55. The threshold rose by about 3 mV over that time, as it must when the
+charging current or the comparator's delay still moves. Attempts so far, each an osc run:
+
+- The last 6.8 pF of Cint joins only at the end of the fast-filter span (k near 1/10 during
+  the span instead of 1/24): tt -0.144%, ff_hot -0.126%.
+- The vi_ota back to its first sizes (the wider pair of D8 was the last change to the
+  converter before the creep appeared): tt -0.089%, ss_cold -0.137%. D8 is open again.
+- The comparator's boost ends at cycle four instead of with the bypass: included in both runs
+  above.
+
+A bypass and a fast-filter span of eight cycles each, tried to shorten every start, left
+3.45% between the windows at tt, so the counter stays at sixteen and sixteen. The cause of the
+creep is not found yet. The rows that the whole-circuit benches judge are listed in
+`signoff/pending` with the windows that each run printed.
+
+## The sign-off run is longer than 60 minutes
+
+Every start now runs to the fast-filter span (32 cycles), then for 24.5 periods more for the
+two windows, and waits for the comparator's RDY first: about 62 us, some 18 CPU-minutes at 17
+s of CPU per simulated microsecond with eight runs side by side here. The corners, the eight
+mismatch samples, three codes for the trim range, three supply levels, three temperatures,
+two trim runs and the start-ups come to about 44 starts. The plan's own count (about 25 starts
+of 55 us for 600 CPU-minutes) already exceeded 60 minutes, and a larger time step or a looser
+truncation tolerance broke the flip-flops (see the simulation note above). The run's time is in
+the README.
