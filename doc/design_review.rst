@@ -182,8 +182,8 @@ a bench that runs in CI unless it says otherwise.
      - Every whole-circuit bench finds its corner's code from the string's operating point and
        fails unless two windows twenty periods apart agree within 0.05%. ``supply`` runs at
        each corner's code and, at ss_cold, at code 0.
-     - ``osc``, ``supply``, ``trimrange``, ``trim`` and ``startup`` in CI;
-       ``supply_code0`` (own row, ss_cold), ``startup_late`` and ``drift`` outside CI in
+     - ``osc``, ``supply``, ``trimrange``, ``trim``, ``startup`` and ``startup_late`` in CI;
+       ``supply_code0`` (own row, ss_cold) and ``drift`` outside CI in
        ``crossings/damclk_crossings.toml``; ``tests/measure.test`` (TWO WINDOWS).
    * - D7
      - One cascode bias serves the pass and the charging cascodes.

@@ -312,8 +312,11 @@ charging current or the comparator's delay still moves. Attempts so far, each an
 
 A bypass and a fast-filter span of eight cycles each, tried to shorten every start, left
 3.45% between the windows at tt, so the counter stays at sixteen and sixteen. The cause of the
-creep is not found yet. The rows that the whole-circuit benches judge are listed in
-`signoff/pending` with the windows that each run printed.
+creep is not found yet. One clue: in the CI run of commit 72025dc the start with EN before
+VREF (startup_late at ss_cold), whose operating point has every node at rest at 0 V, settled
+and counted 24 cycles, while every start from the EN-low operating point with VREF up crept.
+The rows that the whole-circuit benches judge are listed in `signoff/pending` with the windows
+that each run printed.
 
 ## The sign-off run is longer than 60 minutes
 
