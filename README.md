@@ -49,7 +49,7 @@ bench 110 minutes and moves drift and the code-0 supply row out of CI.
 | trim_range_down, trim_range_up | at least 20 % | stopped | stopped | stopped | no |
 | trim (trim.freq_err_pct) | -0.4 to 0.4 % | not settled (-0.089%) | not settled (-0.093%) | stopped | no |
 | supply (supply.shift_pct) | -0.5 to 0.5 % | stopped | stopped | not settled at 1.62 V (-0.110%) | no |
-| startup | at most 80 cycles | stopped | stopped | stopped | no |
+| startup | at most 80 cycles | stopped | stopped | stopped; not settled (-0.079%) in a later signoff sim run | no |
 | jitter (estimate) | at most 150 ppm | 152.6 | 143.3 | 178.8 | no |
 | integrator_pm | at least 60 deg | 92.49 to 92.57 over the three corners | | | yes |
 | vi_pm | at least 60 deg | 88.94 to 90.16 over the three corners | | | yes |

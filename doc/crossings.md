@@ -33,10 +33,7 @@ cores (`make crossings BLOCK_BENCHES="cmp integ track"`).
 | cmp | noise_nv at 1 MHz | 23.1 | 36.0 | 33.7 | 24.9 | 32.6 | 24.6 |
 | cmp | vds_margin_mv | 327 | 24.8 | 38.4 | 305 | 107 | 206 |
 | cmp | idd_ua | 4.91 | 4.37 | 4.56 | 4.69 | 4.76 | 4.44 |
-| track | track_lag_mv (own row, at most 0.1) | 0.0047 | 0.047 | 0.018 | **0.110** | 0.077 | see below |
-
-The track bench at ff_cold had not finished when this note was written; its log is
-`build/crossings/track.ff_cold.log` of the second run.
+| track | track_lag_mv (own row, at most 0.1) | 0.0047 | 0.047 | 0.018 | **0.110** | 0.077 | 0.014 |
 
 ## What the crossings show
 
