@@ -215,20 +215,7 @@ proc circuit::edges {times clk fast} {
 # Frequency read from the first edge after $from, in two windows of two periods twenty periods
 # apart that must agree within 0.05%. Returns the frequency and the windows' difference.
 proc circuit::frequency {edges from} {
-    if {[catch {measure::settled_frequency $edges $from 2 20 0.0005} result]} {
-        set first [lsearch -real -sorted -bisect $edges $from]
-        if {$first < 0 || [lindex $edges $first] < $from} {
-            incr first
-        }
-        if {$first + 22 < [llength $edges]} {
-            set early [expr {2 / ([lindex $edges [expr {$first + 2}]] - [lindex $edges $first])}]
-            set later [expr {2 / ([lindex $edges [expr {$first + 22}]] - [lindex $edges [expr {$first + 20}]])}]
-            puts [format "windows: %.6f MHz and %.6f MHz twenty periods later" \
-                      [expr {$early / 1e6}] [expr {$later / 1e6}]]
-        }
-        error $result
-    }
-    return $result
+    return [measure::settled_frequency $edges $from 2 20 0.0005]
 }
 
 # the start and end of the second window

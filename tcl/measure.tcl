@@ -252,7 +252,8 @@ proc measure::settled_frequency {edges from count gap tolerance} {
     set later [expr {$count / ([lindex $edges $last] - [lindex $edges [expr {$first + $gap}]])}]
     set difference [expr {$later / $early - 1}]
     if {abs($difference) > $tolerance} {
-        error [format "not settled: windows %d periods apart differ by %.4f%%" $gap [expr {$difference * 100}]]
+        error [format "not settled: windows %d periods apart differ by %.4f%% (%.6f then %.6f MHz)" \
+                   $gap [expr {$difference * 100}] [expr {$early / 1e6}] [expr {$later / 1e6}]]
     }
     return [list $later $difference]
 }

@@ -311,7 +311,7 @@ test windows-3 {the first window starts at the first edge after the given time} 
 test windows-error-1 {a creep of 0.1 percent fails} -body {
     set edges [edges_from 0 [concat [scaled 20 1.0] [scaled 10 1.001]]]
     measure::settled_frequency $edges 0 4 20 5e-4
-} -returnCodes error -result {not settled: windows 20 periods apart differ by -0.0999%}
+} -returnCodes error -result {not settled: windows 20 periods apart differ by -0.0999% (1.000000 then 0.999001 MHz)}
 
 test windows-error-2 {a record that ends inside the second window} -body {
     measure::settled_frequency [edges_from 0 [scaled 25 1.0]] 2e-6 4 20 5e-4
