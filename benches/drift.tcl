@@ -17,9 +17,7 @@ circuit::run $names
 
 set frequencies {}
 foreach name $names temperature $temperatures {
-    lassign [circuit::vectors $name] times clk current vth fast
-    lassign [circuit::edges $times $clk $fast] edges span
-    lassign [circuit::frequency $edges $span] freq difference
+    lassign [circuit::settled $name] freq difference
     puts [format "freq_%s_mhz = %.6f" [string map {- m} $temperature] [expr {$freq / 1e6}]]
     lappend frequencies $freq
 }

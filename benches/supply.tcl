@@ -12,17 +12,16 @@ set levels [expr {$argc ? {1.8 1.62} : {1.8 1.62 1.98}}]
 set names {}
 foreach level $levels {
     set name level_[string map {. p} $level]
-    circuit::prepare $name $code [circuit::record $law $code] \
-        [list supply "{$level + 0}" half [expr {$level / 2}]]
+    # the corner's own level is the osc start itself, so that the benches share one start
+    set settings [expr {$level == $circuit::vdd ? {urgent 1} : [list supply "{$level + 0}" half [expr {$level / 2}]]}]
+    circuit::prepare $name $code [circuit::record $law $code] $settings
     lappend names $name
 }
 circuit::run $names
 
 set frequencies {}
 foreach name $names level $levels {
-    lassign [circuit::vectors $name] times clk current vth fast
-    lassign [circuit::edges $times $clk $fast] edges span
-    lassign [circuit::frequency $edges $span] freq difference
+    lassign [circuit::settled $name] freq difference
     puts [format "freq_%s_mhz = %.6f" [string map {. p} $level] [expr {$freq / 1e6}]]
     puts [format "settle_%s_pct = %.4f" [string map {. p} $level] [expr {100 * $difference}]]
     lappend frequencies $freq

@@ -8,9 +8,9 @@ circuit::setup trim
 set target 1e6
 
 proc transistors {law code} {
-    lassign [circuit::start trim_$code $code [circuit::record $law $code]] times clk current vth fast
-    lassign [circuit::edges $times $clk $fast] edges span
-    lassign [circuit::frequency $edges $span] freq difference
+    circuit::prepare trim_$code $code [circuit::record $law $code] {urgent 1}
+    circuit::run trim_$code
+    lassign [circuit::settled trim_$code] freq difference
     puts [format "code %3d: %.6f MHz, windows %.4f%% apart" $code [expr {$freq / 1e6}] \
               [expr {100 * $difference}]]
     return $freq

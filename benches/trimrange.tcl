@@ -7,15 +7,13 @@ set law [circuit::string_law]
 set nominal [circuit::nearest_code $law $circuit::period]
 set codes [list $nominal 0 127]
 foreach code $codes {
-    circuit::prepare code_$code $code [circuit::record $law $code]
+    circuit::prepare code_$code $code [circuit::record $law $code] [list urgent [expr {$code == $nominal}]]
 }
 circuit::run [lmap code $codes {string cat code_$code}]
 
 set frequencies {}
 foreach code $codes {
-    lassign [circuit::vectors code_$code] times clk current vth fast
-    lassign [circuit::edges $times $clk $fast] edges span
-    lassign [circuit::frequency $edges $span] freq difference
+    lassign [circuit::settled code_$code] freq difference
     puts [format "freq_%d_mhz = %.6f" $code [expr {$freq / 1e6}]]
     puts [format "settle_%d_pct = %.4f" $code [expr {100 * $difference}]]
     lappend frequencies $freq

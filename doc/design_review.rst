@@ -181,7 +181,10 @@ a bench that runs in CI unless it says otherwise.
      - Serious
      - Every whole-circuit bench finds its corner's code from the string's operating point and
        fails unless two windows twenty periods apart agree within 0.05%. ``supply`` runs at
-       each corner's code and, at ss_cold, at code 0.
+       each corner's code and, at ss_cold, at code 0. The starts met that check only once the
+       threshold loop settled within the fast-filter span: Cint stays at 1.8 pF and the
+       threshold RC stays shorted until the span ends (``doc/failures.md``, "The frequency
+       still moved after the fast-filter span").
      - ``osc``, ``supply``, ``trimrange``, ``trim``, ``startup`` and ``startup_late`` in CI;
        ``supply_code0`` (own row, ss_cold) and ``drift`` outside CI in
        ``crossings/damclk_crossings.toml``; ``tests/measure.test`` (TWO WINDOWS).
@@ -198,6 +201,12 @@ a bench that runs in CI unless it says otherwise.
        slowly after the fast-filter span (see ``doc/failures.md``).
      - ``vi`` prints tail_vds_mv, and pm_deg in all three filter states; the item is open in
        ``signoff/pending``.
+   * - M1
+     - The top cell has no wire loads on the nets between blocks.
+     - Minor
+     - Estimated loads in ``spice/damclk.spice``: 20 fF on a net between neighbouring blocks,
+       35 fF on one that reaches both ramps or most blocks, until the top cell is drawn.
+     - Every whole-circuit bench simulates the top cell with them.
 
 Review of the revised plan
 --------------------------

@@ -31,4 +31,51 @@ xinteg VDD VSS vg vo vth VREF enib byp fast damclk_integ
 xphase VDD VSS EN vok rdy cmp env envb eni enib byp boost fast CLK
 + rst_a steer_a track_a bref_a dump_a mux_a
 + rst_b steer_b track_b bref_b dump_b mux_b damclk_phase
+
+* WIRE LOADS
+* Estimated routing between the blocks, before the top cell is drawn: about 150 um of metal 2
+* from a block to its neighbour (20 fF at some 0.14 fF/um with fringe) and about 250 um for a
+* net that reaches both ramps or most blocks (35 fF).
+Cw_str str VSS 20f
+Cw_degp degp VSS 20f
+Cw_dego dego VSS 20f
+Cw_gate gate VSS 20f
+Cw_ib_vi ib_vi VSS 20f
+Cw_ib_cmp ib_cmp VSS 20f
+Cw_ib_int ib_int VSS 20f
+Cw_vok vok VSS 20f
+Cw_ichg ichg VSS 35f
+Cw_vg vg VSS 35f
+Cw_cmpin cmpin VSS 35f
+Cw_vth vth VSS 20f
+Cw_vo vo VSS 20f
+Cw_cmp cmp VSS 20f
+Cw_rdy rdy VSS 20f
+Cw_env env VSS 35f
+Cw_envb envb VSS 35f
+Cw_eni eni VSS 35f
+Cw_enib enib VSS 35f
+Cw_byp byp VSS 35f
+Cw_boost boost VSS 20f
+Cw_fast fast VSS 35f
+Cw_rst_a rst_a VSS 35f
+Cw_steer_a steer_a VSS 35f
+Cw_track_a track_a VSS 35f
+Cw_bref_a bref_a VSS 35f
+Cw_dump_a dump_a VSS 35f
+Cw_mux_a mux_a VSS 35f
+Cw_rst_b rst_b VSS 35f
+Cw_steer_b steer_b VSS 35f
+Cw_track_b track_b VSS 35f
+Cw_bref_b bref_b VSS 35f
+Cw_dump_b dump_b VSS 35f
+Cw_mux_b mux_b VSS 35f
+Cw_tb0 tb0 VSS 20f
+Cw_tb1 tb1 VSS 20f
+Cw_tb2 tb2 VSS 20f
+Cw_tb3 tb3 VSS 20f
+Cw_tb4 tb4 VSS 20f
+Cw_tb5 tb5 VSS 20f
+Cw_tb6 tb6 VSS 20f
+Cw_clk CLK VSS 20f
 .ends damclk

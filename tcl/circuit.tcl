@@ -34,24 +34,140 @@ proc circuit::write {name text} {
     close $channel
 }
 
+# SHARED STARTS
+# The corner's code at the corner's own supply is the osc start, the trim anchor, the trimrange
+# reference and one supply level, and the string's sweep is the same in every bench. Each deck is
+# simulated once a run: it is keyed by its text, the text of every file it includes and the
+# ngspice version, the first bench to reach a key simulates it, and any other waits for its log
+# and vectors and copies them under its own names, beside a note of where they came from. The
+# keys live in the run's spec folder, which signoff empties at every run.
+proc circuit::key {name} {
+    variable dir
+    set channel [open [file join $dir $name.sp]]
+    set lines [lrange [split [read $channel] \n] 1 end]
+    close $channel
+    set text [exec ngspice -v]
+    foreach line $lines {
+        if {[regexp {^\.include\s+(\S+)\s*$} $line -> path]} {
+            set channel [open $path]
+            append text [read $channel]
+            close $channel
+        } else {
+            append text [string map [list "wrdata $name.txt" "wrdata start.txt"] $line] \n
+        }
+    }
+    set file [file join $dir $name.key]
+    set channel [open $file w]
+    puts -nonewline $channel $text
+    close $channel
+    return [lindex [exec sha256sum $file] 0]
+}
+
+proc circuit::shared {key} {
+    variable dir
+    return [file join [file dirname [file dirname $dir]] starts $key]
+}
+
+# Returns the names whose keys this bench now holds; the others are simulated elsewhere.
+proc circuit::claim {names} {
+    variable dir
+    variable keys
+    set own {}
+    foreach name $names {
+        set keys($name) [key $name]
+        set folder [shared $keys($name)]
+        file mkdir [file dirname $folder]
+        if {![catch {exec mkdir $folder}]} {
+            lappend own $name
+        }
+    }
+    return $own
+}
+
+proc circuit::publish {name outcome} {
+    variable dir
+    variable keys
+    set folder [shared $keys($name)]
+    foreach suffix {log txt} {
+        if {[file exists [file join $dir $name.$suffix]]} {
+            file copy -force [file join $dir $name.$suffix] [file join $folder start.$suffix]
+        }
+    }
+    set channel [open [file join $folder $outcome.part] w]
+    puts $channel [file join $dir $name]
+    close $channel
+    file rename -force [file join $folder $outcome.part] [file join $folder $outcome]
+}
+
+proc circuit::collect {name} {
+    variable dir
+    variable keys
+    set folder [shared $keys($name)]
+    while {![file exists [file join $folder done]] && ![file exists [file join $folder failed]]} {
+        after 2000
+    }
+    set outcome [expr {[file exists [file join $folder done]] ? "done" : "failed"}]
+    set channel [open [file join $folder $outcome]]
+    set source [string trim [read $channel]]
+    close $channel
+    if {$outcome eq "failed"} {
+        error "$name: the same deck failed in $source"
+    }
+    foreach suffix {log txt} {
+        if {[file exists [file join $folder start.$suffix]]} {
+            file copy -force [file join $folder start.$suffix] [file join $dir $name.$suffix]
+        }
+    }
+    set channel [open [file join $dir $name.shared] w]
+    puts $channel "$name.log and $name.txt are copies of [file tail $source].log and\
+        [file tail $source].txt in [file dirname $source], simulated from the same deck"
+    close $channel
+}
+
+proc circuit::check {name} {
+    variable dir
+    set channel [open [file join $dir $name.log]]
+    set output [read $channel]
+    close $channel
+    if {[regexp -line {^(Error|.*interrupted due to error|.*failed!).*$} $output line]} {
+        error "$name: $line"
+    }
+    if {![string match "*Simulation executed*" $output] && ![regexp {Total analysis time} $output]} {
+        error "$name: ngspice ended without finishing its analyses"
+    }
+    return $output
+}
+
 proc circuit::run {names} {
     variable dir
-    set script {cd "$1" && shift && for name in "$@"; do ngspice -b "$name.sp" > "$name.log" 2>&1 & done; wait}
-    if {[catch {exec sh -c $script sh $dir {*}$names} message]} {
-        error "ngspice failed on $names: $message"
+    set own [claim $names]
+    if {[llength $own]} {
+        variable niceness
+        # the CPU time of the starts run here goes into NAME.cpu, for the README's bench times
+        set script {cd "$1" && cpu="$3.cpu" && shift && while [ $# -gt 0 ]; do
+            nice -n "$1" ngspice -b "$2.sp" > "$2.log" 2>&1 & shift 2; done; wait; times > "$cpu"}
+        set pairs {}
+        foreach name $own {
+            lappend pairs [expr {[info exists niceness($name)] ? $niceness($name) : 0}] $name
+        }
+        set status [catch {exec sh -c $script sh $dir {*}$pairs} message]
+        foreach name $own {
+            if {$status || [catch {check $name}]} {
+                publish $name failed
+            } else {
+                publish $name done
+            }
+        }
+        if {$status} {
+            error "ngspice failed on $own: $message"
+        }
     }
     set logs {}
     foreach name $names {
-        set channel [open [file join $dir $name.log]]
-        set output [read $channel]
-        close $channel
-        if {[regexp -line {^(Error|.*interrupted due to error|.*failed!).*$} $output line]} {
-            error "$name: $line"
+        if {$name ni $own} {
+            collect $name
         }
-        if {![string match "*Simulation executed*" $output] && ![regexp {Total analysis time} $output]} {
-            error "$name: ngspice ended without finishing its analyses"
-        }
-        lappend logs $output
+        lappend logs [check $name]
     }
     return $logs
 }
@@ -146,16 +262,22 @@ proc circuit::rc {law code} {
 
 # WHOLE CIRCUIT
 # One start of the macro in its fixture. Settings may give the supply, VREF and EN sources as
-# PWL texts, uic for a start from 0 V, the level at which FAST is read, and control lines to
-# put before the transient (alter, option temp). The record ends a given number of periods after
-# the fast-filter span, the period taken from the span itself (sixteen periods), and never
-# later than $limit. Reading gives the times, CLK, the supply current, the threshold and FAST.
+# PWL texts, uic for a start from 0 V, the level at which FAST is read, control lines to put
+# before the transient (alter, option temp), and urgent for a start that another bench waits
+# for. The record ends a given number of periods after the fast-filter span, the period taken
+# from the span itself (sixteen periods), and never later than $limit. Reading gives the times,
+# CLK, the supply current, the threshold and FAST.
 proc circuit::prepare {name code limit {settings {}}} {
     variable root
     variable vdd
     set settings [dict merge [list supply "{vdd}" vref 0.6 en "pwl(0 0 20n 0 22n {vdd})" \
-        uic "" before "" half [expr {$vdd / 2}] periods 24.5] $settings]
+        uic "" before "" half [expr {$vdd / 2}] periods 24.5 urgent 0] $settings]
     dict with settings {}
+    # A start that the trim bench's second start waits for (the corner's own code at its own
+    # supply) runs at the normal priority, every other whole-circuit start at nice 10, so that
+    # the longest chain of starts in a sign-off run finishes first.
+    variable niceness
+    set niceness($name) [expr {$urgent ? 0 : 10}]
     write $name "
 .include [file join $root spice damclk_phase.spice]
 .include [file join $root spice damclk.spice]
@@ -216,6 +338,13 @@ proc circuit::edges {times clk fast} {
 # apart that must agree within 0.05%. Returns the frequency and the windows' difference.
 proc circuit::frequency {edges from} {
     return [measure::settled_frequency $edges $from 2 20 0.0005]
+}
+
+# A start's settled frequency and its windows' difference, read from its vectors.
+proc circuit::settled {name} {
+    lassign [vectors $name] times clk current vth fast
+    lassign [edges $times $clk $fast] edges span
+    return [frequency $edges $span]
 }
 
 # the start and end of the second window

@@ -17,11 +17,11 @@ T {INTEGRATING CAPACITORS} 0 -120 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=CINT1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l9 lab=VG}
 C {lab_pin.sym} 0 30 0 0 {name=l10 lab=VO}
-T {1.8 pF alone while the bypass runs, k near 1/4} -60 45 0 0 0.2 0.2 {}
+T {1.8 pF alone through the bypass and the fast-filter span, k near 1/4} -60 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 0 0 0 {name=CINT2 model=cap_mim_m3_1 W=41 L=41 MF=1 spiceprefix=X}
-C {lab_pin.sym} 200 -30 0 0 {name=l11 lab=cx}
+C {lab_pin.sym} 200 -30 0 0 {name=l11 lab=cx2}
 C {lab_pin.sym} 200 30 0 0 {name=l12 lab=VO}
-T {3.4 pF joins after the bypass (k near 1/10 for the fast-filter span), 6.8 pF after the span, 12 pF in all} 140 45 0 0 0.2 0.2 {}
+T {10.2 pF joins when the fast-filter span ends, k near 1/24 after it; 12 pF in all} 140 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 350 0 0 0 {name=CINT3 model=cap_mim_m3_1 W=41 L=41 MF=1 spiceprefix=X}
 C {lab_pin.sym} 350 -30 0 0 {name=l13 lab=cx2}
 C {lab_pin.sym} 350 30 0 0 {name=l14 lab=VO}
@@ -29,31 +29,6 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 500 0 0 0 {name=CINT4 model=cap_mim_m3_1 W=41 
 C {lab_pin.sym} 500 -30 0 0 {name=l15 lab=cx2}
 C {lab_pin.sym} 500 30 0 0 {name=l16 lab=VO}
 T {Bottom plates on VO keep their parasitic off VG.} 200 90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 0 0 0 {name=MJOIN L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 720 -30 0 0 {name=l17 lab=VG}
-C {lab_pin.sym} 720 30 0 0 {name=l18 lab=cx}
-C {lab_pin.sym} 680 0 0 0 {name=l19 lab=bypb}
-C {lab_pin.sym} 720 0 0 0 {name=l20 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 850 0 0 0 {name=MHOLD L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 870 -30 0 0 {name=l21 lab=cx}
-C {lab_pin.sym} 870 30 0 0 {name=l22 lab=VSS}
-C {lab_pin.sym} 830 0 0 0 {name=l23 lab=BYP}
-C {lab_pin.sym} 870 0 0 0 {name=l24 lab=VSS}
-T {holds cx at the level of VG, so the joining part already holds VO} 790 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1050 -40 0 0 {name=MBP L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1070 -70 0 0 {name=l25 lab=VDD}
-C {lab_pin.sym} 1030 -40 0 0 {name=l26 lab=BYP}
-C {lab_pin.sym} 1070 -40 0 0 {name=l27 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1050 80 0 0 {name=MBN L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1070 110 0 0 {name=l28 lab=VSS}
-C {lab_pin.sym} 1030 80 0 0 {name=l29 lab=BYP}
-C {lab_pin.sym} 1070 80 0 0 {name=l30 lab=VSS}
-N 1070 -10 1070 50 {lab=bypb}
-C {lab_pin.sym} 1070 20 0 0 {name=l31 lab=bypb}
 T {OUTPUT LOAD} 0 200 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 300 0 0 {name=CL1 model=cap_mim_m3_1 W=40.8 L=40.8 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 270 0 0 {name=l32 lab=VO}
@@ -96,7 +71,13 @@ C {lab_pin.sym} 1370 390 0 0 {name=l51 lab=VO}
 C {lab_pin.sym} 1370 450 0 0 {name=l52 lab=VTH}
 C {lab_pin.sym} 1330 420 0 0 {name=l53 lab=BYP}
 C {lab_pin.sym} 1370 420 0 0 {name=l54 lab=VSS}
-T {shorts the filter while the bypass runs and while EN is low} 1290 465 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 420 0 0 {name=MBYPF L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1520 390 0 0 {name=l326 lab=VO}
+C {lab_pin.sym} 1520 450 0 0 {name=l327 lab=VTH}
+C {lab_pin.sym} 1480 420 0 0 {name=l328 lab=FAST}
+C {lab_pin.sym} 1520 420 0 0 {name=l329 lab=VSS}
+T {MBYP and MBYPF short the filter while the bypass and the fast-filter span run and while EN is low, so that its pole is not in the loop while the loop settles} 1290 465 0 0 0.2 0.2 {}
 T {PRESETS} 0 680 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 780 0 0 {name=MPTH L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -123,10 +104,10 @@ C {capa.sym} 900 780 0 0 {name=CW3 m=1 value=3f}
 C {lab_pin.sym} 900 750 0 0 {name=l67 lab=VTH}
 C {lab_pin.sym} 900 810 0 0 {name=l68 lab=VSS}
 C {capa.sym} 1050 780 0 0 {name=CW4 m=1 value=3f}
-C {lab_pin.sym} 1050 750 0 0 {name=l69 lab=cx}
+C {lab_pin.sym} 1050 750 0 0 {name=l69 lab=cx2}
 C {lab_pin.sym} 1050 810 0 0 {name=l70 lab=VSS}
-T {SECOND JOIN} 1300 -120 0 0 0.3 0.3 {}
-T {The last 6.8 pF joins only when the fast-filter span ends, so that the loop takes up the steps at the end of the bypass at k near 1/10 instead of 1/24.} 1300 -90 0 0 0.2 0.2 {}
+T {JOIN} 1300 -120 0 0 0.3 0.3 {}
+T {CINT2 to CINT4 join only when the fast-filter span ends, so that the loop takes up the steps at the end of the bypass at k near 1/4 and has settled when the span ends; MHOLD2 holds cx2 at the level of VG until then, so the joining part already holds VO. MJOIN2 is minimum because its channel charge lands on VG when it closes (about 0.5 fC, 0.04 mV on VO); its 4 kOhm against 10.2 pF is a zero near 4 MHz.} 1300 -90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 0 0 0 {name=MJOIN2 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1320 -30 0 0 {name=l300 lab=VG}

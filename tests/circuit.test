@@ -1,0 +1,105 @@
+package require tcltest
+tcltest::configure {*}$argv
+namespace import tcltest::test tcltest::cleanupTests
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. tcl circuit.tcl]
+set ::env(SIGNOFF_HEADER) [file join $here cases rc_header.spice]
+
+# A run folder laid out as signoff lays it out: spec/BENCH/CORNER under one root.
+proc bench_folder {root bench} {
+    set folder [file join $root spec $bench tt]
+    file mkdir $folder
+    set circuit::dir $folder
+    return $folder
+}
+
+# An RC step whose capacitor is a parameter, so that two decks differ only in one value.
+proc rc_deck {name farads} {
+    return "* $name
+.include $::env(SIGNOFF_HEADER)
+Vin in 0 pwl(0 0 1n 1)
+R1 in out 1k
+C1 out 0 $farads
+.control
+tran 10n 2u
+meas tran t63 when v(out)=0.632 rise=1
+wrdata $name.txt v(out)
+.endc
+.end"
+}
+
+proc write_deck {name text} {
+    set channel [open [file join $circuit::dir $name.sp] w]
+    puts $channel $text
+    close $channel
+}
+
+# 1 when the log's RC time constant is the expected one within 1%
+proc tau_is {log seconds} {
+    if {![regexp {t63\s*=\s*(\S+)} $log -> value]} {
+        return 0
+    }
+    expr {abs($value - $seconds) < 0.01 * $seconds}
+}
+
+test shared-1 {a deck run by two benches is simulated once, and the second copies it} -setup {
+    set root [tcltest::makeDirectory shared1]
+} -body {
+    bench_folder $root first
+    write_deck alpha [rc_deck alpha 1n]
+    circuit::run alpha
+    set second [bench_folder $root second]
+    write_deck beta [rc_deck beta 1n]
+    set log [lindex [circuit::run beta] 0]
+    list [tau_is $log 1e-6] [file exists [file join $second beta.txt]] \
+        [file exists [file join $second beta.shared]] \
+        [llength [glob -directory [file join $root spec starts] *]]
+} -cleanup {
+    tcltest::removeDirectory shared1
+} -result {1 1 1 1}
+
+test shared-2 {decks that differ in one value are two starts} -setup {
+    set root [tcltest::makeDirectory shared2]
+} -body {
+    bench_folder $root first
+    write_deck alpha [rc_deck alpha 1n]
+    write_deck gamma [rc_deck gamma 2n]
+    set logs [circuit::run {alpha gamma}]
+    list [tau_is [lindex $logs 0] 1e-6] [tau_is [lindex $logs 1] 2e-6] \
+        [llength [glob -directory [file join $root spec starts] *]] \
+        [file exists [file join $circuit::dir gamma.shared]]
+} -cleanup {
+    tcltest::removeDirectory shared2
+} -result {1 1 2 0}
+
+test shared-3 {a bench waiting for a deck that failed elsewhere fails too} -setup {
+    set root [tcltest::makeDirectory shared3]
+} -body {
+    bench_folder $root first
+    write_deck bad "* bad\n.include $::env(SIGNOFF_HEADER)\nR1 a 0 1k\n.control\nnosuchcommand\n.endc\n.end"
+    set first [catch {circuit::run bad} message]
+    bench_folder $root second
+    write_deck bad2 "* bad2\n.include $::env(SIGNOFF_HEADER)\nR1 a 0 1k\n.control\nnosuchcommand\n.endc\n.end"
+    set second [catch {circuit::run bad2} message2]
+    list $first $second [string match "*failed in*" $message2]
+} -cleanup {
+    tcltest::removeDirectory shared3
+} -result {1 1 1}
+
+test shared-4 {a changed included file makes a new key} -setup {
+    set root [tcltest::makeDirectory shared4]
+    set header [tcltest::makeFile "* header\n.option reltol=1e-3\n" header4.spice]
+} -body {
+    bench_folder $root first
+    set deck [string map [list $::env(SIGNOFF_HEADER) $header] [rc_deck alpha 1n]]
+    write_deck alpha $deck
+    set before [circuit::key alpha]
+    tcltest::makeFile "* header\n.option reltol=2e-3\n" header4.spice
+    expr {$before ne [circuit::key alpha]}
+} -cleanup {
+    tcltest::removeDirectory shared4
+    tcltest::removeFile header4.spice
+} -result 1
+
+cleanupTests

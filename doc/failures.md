@@ -70,8 +70,9 @@ Fix: ``damclk_integ`` uses only 1.8 pF of its Cint while the gate filter is bypa
 1/4), and joins the other 5.9 pF to the virtual ground when the bypass counter ends. Its
 virtual-ground plate is held at VSS until then, so it joins without a step.
 
-Cint has since grown to 12 pF: 1.8 pF alone during the bypass, 3.4 pF joining at its end and
-the last 6.8 pF at the end of the fast-filter span (see below).
+Cint has since grown to 12 pF: 1.8 pF alone through the bypass and the fast-filter span, and the
+other 10.2 pF joining when the span ends (see "The frequency still moved after the fast-filter
+span" below).
 
 ## Jitter estimate above its limit
 
@@ -295,7 +296,7 @@ counter is held and for the first four cycles (BOOST), so that the tail gate set
 own diode through the shorted filter for the rest of the bypass. A 14 us run at ss_cold then
 oscillated from 6 us on.
 
-## The frequency still moved after the fast-filter span (open)
+## The frequency still moved after the fast-filter span
 
 With the new comparator and integrator every corner failed the two-window check: the windows
 twenty periods apart differed by -0.29% at ff_hot and about -0.14% at tt (osc bench on the
@@ -317,6 +318,29 @@ VREF (startup_late at ss_cold), whose operating point has every node at rest at 
 and counted 24 cycles, while every start from the EN-low operating point with VREF up crept.
 The rows that the whole-circuit benches judge are listed in `signoff/pending` with the windows
 that each run printed.
+
+Cause, found on 2026-12-26 with the osc deck of commit 0c5d4b7 at tt (code 51) run for 100 us
+by hand with the loop's nodes saved (it gave the CI run's windows again, 1.008012 then 1.007114
+MHz): the threshold loop had not settled when the span ended. During the bypass the integrator
+OTA slewed, its virtual ground up to 84 mV off ground for the first ten cycles, so about 2 mV of
+threshold error was left when the bypass ended. During the span, k was near 1/10 and the 50 kHz
+threshold RC sat inside the loop near its crossover, so the error fell with about 15 us instead
+of 5 us, and 0.7 mV (0.15% of the period) was left at the span's end for the k = 1/24 loop to
+take up over the next 12 us. The comparator's delay and the charging current were steady by
+then: they only move the threshold's target, which the loop follows.
+
+Fix: Cint stays at 1.8 pF (k near 1/4) and the RC stays shorted until the span ends; then the
+other 10.2 pF joins and the RC takes over. Three variants of that deck at tt, 75 us each:
+
+| variant | windows, MHz | between them |
+|---|---|---|
+| the fix | 1.007308, 1.007286 | -0.0022% |
+| the fix, and the comparator's tail filter also shorted through the span | 1.007511, 1.007162 | -0.035% |
+| RC and tail filter shorted through the span, Cint as before | 1.008376, 1.007239 | -0.113% |
+
+The comparator's tail filter is better engaged at the bypass's end, as it was: engaged at the
+span's end, its own 60 us settling moves the delay while the slow loop follows. The fix is in
+`xschem/damclk_integ.sch`.
 
 ## The sign-off run is longer than 60 minutes
 
