@@ -1,24 +1,18 @@
-* damclk in its bench: pins driven by hd buffers from their own supply, 50 fF on CLK
-* the trim code is the global parameter code
+* damclk in its bench: EN driven by an hd buffer from its own supply, 50 fF on CLK
+* The trim code is the global parameter code. Its bits are static, so they come from sources
+* that follow the pins' supply, which keeps 28 idle transistors out of every step of a start.
 
 .subckt damclk_fixture vdd vdrv vref en_src clk
 xben en_src 0 0 vdrv vdrv en sky130_fd_sc_hd__buf_1
 
 * TRIM
-Vt0 t0_src 0 {vdd*(floor(code/1)-2*floor(code/2))}
-Vt1 t1_src 0 {vdd*(floor(code/2)-2*floor(code/4))}
-Vt2 t2_src 0 {vdd*(floor(code/4)-2*floor(code/8))}
-Vt3 t3_src 0 {vdd*(floor(code/8)-2*floor(code/16))}
-Vt4 t4_src 0 {vdd*(floor(code/16)-2*floor(code/32))}
-Vt5 t5_src 0 {vdd*(floor(code/32)-2*floor(code/64))}
-Vt6 t6_src 0 {vdd*(floor(code/64)-2*floor(code/128))}
-xbt0 t0_src 0 0 vdrv vdrv t0 sky130_fd_sc_hd__buf_1
-xbt1 t1_src 0 0 vdrv vdrv t1 sky130_fd_sc_hd__buf_1
-xbt2 t2_src 0 0 vdrv vdrv t2 sky130_fd_sc_hd__buf_1
-xbt3 t3_src 0 0 vdrv vdrv t3 sky130_fd_sc_hd__buf_1
-xbt4 t4_src 0 0 vdrv vdrv t4 sky130_fd_sc_hd__buf_1
-xbt5 t5_src 0 0 vdrv vdrv t5 sky130_fd_sc_hd__buf_1
-xbt6 t6_src 0 0 vdrv vdrv t6 sky130_fd_sc_hd__buf_1
+Et0 t0 0 vdrv 0 {floor(code/1)-2*floor(code/2)}
+Et1 t1 0 vdrv 0 {floor(code/2)-2*floor(code/4)}
+Et2 t2 0 vdrv 0 {floor(code/4)-2*floor(code/8)}
+Et3 t3 0 vdrv 0 {floor(code/8)-2*floor(code/16)}
+Et4 t4 0 vdrv 0 {floor(code/16)-2*floor(code/32)}
+Et5 t5 0 vdrv 0 {floor(code/32)-2*floor(code/64)}
+Et6 t6 0 vdrv 0 {floor(code/64)-2*floor(code/128)}
 
 * MACRO
 xdut vdd 0 vref en t0 t1 t2 t3 t4 t5 t6 clk damclk
@@ -35,13 +29,13 @@ xbtb3 t3 0 0 vdrv vdrv tb3 sky130_fd_sc_hd__inv_1
 xbtb4 t4 0 0 vdrv vdrv tb4 sky130_fd_sc_hd__inv_1
 xbtb5 t5 0 0 vdrv vdrv tb5 sky130_fd_sc_hd__inv_1
 xbtb6 t6 0 0 vdrv vdrv tb6 sky130_fd_sc_hd__inv_1
-Vt0 t0 0 {vdd*(floor(code/1)-2*floor(code/2))}
-Vt1 t1 0 {vdd*(floor(code/2)-2*floor(code/4))}
-Vt2 t2 0 {vdd*(floor(code/4)-2*floor(code/8))}
-Vt3 t3 0 {vdd*(floor(code/8)-2*floor(code/16))}
-Vt4 t4 0 {vdd*(floor(code/16)-2*floor(code/32))}
-Vt5 t5 0 {vdd*(floor(code/32)-2*floor(code/64))}
-Vt6 t6 0 {vdd*(floor(code/64)-2*floor(code/128))}
+Et0 t0 0 vdrv 0 {floor(code/1)-2*floor(code/2)}
+Et1 t1 0 vdrv 0 {floor(code/2)-2*floor(code/4)}
+Et2 t2 0 vdrv 0 {floor(code/4)-2*floor(code/8)}
+Et3 t3 0 vdrv 0 {floor(code/8)-2*floor(code/16)}
+Et4 t4 0 vdrv 0 {floor(code/16)-2*floor(code/32)}
+Et5 t5 0 vdrv 0 {floor(code/32)-2*floor(code/64)}
+Et6 t6 0 vdrv 0 {floor(code/64)-2*floor(code/128)}
 xstring vdrv 0 str degp dego t0 t1 t2 t3 t4 t5 t6 tb0 tb1 tb2 tb3 tb4 tb5 tb6 damclk_trim_res
 Rdegp degp 0 1meg
 Rdego dego 0 1meg

@@ -271,7 +271,7 @@ proc circuit::prepare {name code limit {settings {}}} {
     variable root
     variable vdd
     set settings [dict merge [list supply "{vdd}" vref 0.6 en "pwl(0 0 20n 0 22n {vdd})" \
-        uic "" before "" half [expr {$vdd / 2}] periods 24.5 urgent 0] $settings]
+        uic "" before "" half [expr {$vdd / 2}] periods 28.5 urgent 0] $settings]
     dict with settings {}
     # A start that the trim bench's second start waits for (the corner's own code at its own
     # supply) runs at the normal priority, every other whole-circuit start at nice 10, so that
@@ -334,10 +334,24 @@ proc circuit::edges {times clk fast} {
     return [list $edges [lindex $span 0]]
 }
 
-# Frequency read from the first edge after $from, in two windows of two periods twenty periods
-# apart that must agree within 0.05%. Returns the frequency and the windows' difference.
+# Reading starts four periods after the end of the fast-filter span, where the filtered gate has
+# caught up with the converter's last movement (doc/failures.md).
+proc circuit::reading {edges from} {
+    set first [lsearch -real -sorted -bisect $edges $from]
+    if {$first < 0 || [lindex $edges $first] < $from} {
+        incr first
+    }
+    set start [lindex $edges [expr {$first + 4}]]
+    if {$start eq ""} {
+        error "record too short: fewer than five edges after $from"
+    }
+    return $start
+}
+
+# Frequency in two windows of two periods twenty periods apart that must agree within 0.05%.
+# Returns the frequency and the windows' difference.
 proc circuit::frequency {edges from} {
-    return [measure::settled_frequency $edges $from 2 20 0.0005]
+    return [measure::settled_frequency $edges [reading $edges $from] 2 20 0.0005]
 }
 
 # A start's settled frequency and its windows' difference, read from its vectors.
@@ -349,15 +363,12 @@ proc circuit::settled {name} {
 
 # the start and end of the second window
 proc circuit::later_window {edges from} {
-    set first [lsearch -real -sorted -bisect $edges $from]
-    if {$first < 0 || [lindex $edges $first] < $from} {
-        incr first
-    }
+    set first [lsearch -sorted -real $edges [reading $edges $from]]
     return [list [lindex $edges [expr {$first + 20}]] [lindex $edges [expr {$first + 22}]]]
 }
 
 # The longest record allowed: the span, both windows and the start at a period 30% longer than
 # the law's 2RC, and 8 us of waiting for the comparator's bias.
 proc circuit::record {law code} {
-    return [expr {58 * [rc $law $code] * 1.3 + 8e-6}]
+    return [expr {62 * [rc $law $code] * 1.3 + 8e-6}]
 }

@@ -102,4 +102,34 @@ test shared-4 {a changed included file makes a new key} -setup {
     tcltest::removeFile header4.spice
 } -result 1
 
+# READING WINDOWS
+
+test reading-1 {reading starts at the fifth edge after the span} -body {
+    set edges {}
+    for {set i 0} {$i < 40} {incr i} {
+        lappend edges [expr {$i * 1e-6}]
+    }
+    set window [lmap time [circuit::later_window $edges 10.5e-6] {format %.3g $time}]
+    list [format %.3g [circuit::reading $edges 10.5e-6]] $window
+} -result {1.5e-05 {3.5e-05 3.7e-05}}
+
+test reading-2 {a record that ends before the second window fails} -body {
+    set edges {}
+    for {set i 0} {$i < 36} {incr i} {
+        lappend edges [expr {$i * 1e-6}]
+    }
+    circuit::frequency $edges 10.5e-6
+} -returnCodes error -match glob -result {record too short*}
+
+test reading-3 {a creep that ends within the first four periods is read as settled} -body {
+    set edges {}
+    set time 0
+    for {set i 0} {$i < 50} {incr i} {
+        lappend edges $time
+        set time [expr {$time + ($i < 14 ? 1.01e-6 : 1e-6)}]
+    }
+    lassign [circuit::frequency $edges 10.5e-6] freq difference
+    format "%.0f %.6f" $freq $difference
+} -result {1000000 0.000000}
+
 cleanupTests

@@ -158,8 +158,8 @@ N 860 570 860 600 {lab=VDD}
 N 860 600 860 630 {lab=VDD}
 C {lab_pin.sym} 740 630 0 1 {name=l36 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 860 630 0 1 {name=l37 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 600 490 0 0 {name=MOFFT L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {holds the tail off while ENI is low} 720 470 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 490 0 0 {name=MOFFT L=4 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {holds the tail off while ENI is low; long, because at 85 C a short one leaked about 1 nA into the 4.6 MOhm filter and moved tailg by 7 mV} 720 470 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 460 0 1 {name=l38 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 620 490 0 1 {name=l39 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 580 490 0 0 {name=l40 sig_type=std_logic lab=ENI}

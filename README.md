@@ -78,6 +78,13 @@ every bench at tt, ss_cold and ff_hot. The whole-circuit benches are Tcl command
 whose 2RC is nearest 1 us), starts the macro from EN, and reads two windows of two periods,
 twenty periods apart, after the fast-filter span. Several starts of one bench run side by side.
 
+The corner's code at the corner's own supply is the start of `osc`, the anchor of `trim`, the
+reference of `trimrange` and one level of `supply`. Each deck is simulated once a run: decks
+are keyed by their text and the text of every file they include, the first bench to reach a
+key simulates it, and the others wait and copy its log and vectors (a `NAME.shared` note in
+their run folder says so). The corner's own start runs at normal priority and every other
+start at nice 10, so that the trim bench's second start, which needs the first, is not last.
+
 ### Run time
 
 The CI run took 108.6 minutes on 8 cores, over the 60 minutes that the project allows (listed

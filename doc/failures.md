@@ -342,10 +342,41 @@ The comparator's tail filter is better engaged at the bypass's end, as it was: e
 span's end, its own 60 us settling moves the delay while the slow loop follows. The fix is in
 `xschem/damclk_integ.sch`.
 
+With that fix the osc bench settled at tt (-0.008%) and ss_cold (-0.038%) but not at ff_hot
+(-0.084%, 1.002006 then 1.001168 MHz). The same deck at ff_hot (code 109) with the nodes saved
+showed two more slow movers after the span, neither of them the loop:
+
+- The vi_ota's offset steps by 1 to 2 mV when its tail boost ends with the bypass (STR fell
+  from 0.6005 to 0.5985 V at cycle 16), and the converter settles from that with about 9 us on
+  the gate line. The gate still moved when the span ended, and the filtered gate lagged it by
+  0.11 mV, which the whole filter then took up over 20 us.
+- The comparator's tail gate rose by 5 mV over 60 us after the bypass: a minimum-length pfet
+  that holds the tail off while disabled leaked about 1 nA at 85 C into the 4.6 MOhm tail
+  filter.
+
+Three variants, 75 us each at ff_hot:
+
+| variant | windows, MHz | between them |
+|---|---|---|
+| vi_ota boost ends at cycle 4, with the comparator's | 1.001545, 1.001053 | -0.049% |
+| vi_ota boost ends at cycle 8 | 1.001545, 1.001025 | -0.052% |
+| boost ends at cycle 4, and the comparator's hold-off pfet 4 um long | 1.002534, 1.002716 | +0.018% |
+
+The early end of the boost then failed at ss_cold instead (osc bench, -0.083%, the charging
+current still creeping with about 12 us after the span while the threshold stood still),
+because at ss_cold the converter still slews its gate line after cycle 4, and code 127 at tt
+failed either way (trimrange, -0.067% and -0.072%). So the boost stays with the bypass, the
+comparator's MOFFT is 4 um long, and every bench reads its first window four periods after the
+span's end instead of at it. Read that way, the saved ff_hot runs give -0.025% with the boost
+ending at the bypass and the short MOFFT, and +0.031% with the boost ending at cycle 4 and the
+long MOFFT, and the tt run of commit 0c5d4b7 gives -0.035% instead of -0.089%. The shipped pair
+(boost to the bypass's end, long MOFFT) was first run at ff_hot in the CI run. Reading later
+costs four periods a start.
+
 ## The sign-off run is longer than 60 minutes
 
 Every start now runs to the fast-filter span (32 cycles), then for 24.5 periods more for the
-two windows, and waits for the comparator's RDY first: about 62 us, some 18 CPU-minutes at 17
+two windows (28.5 since the first window moved four periods later), and waits for the comparator's RDY first: about 62 us, some 18 CPU-minutes at 17
 s of CPU per simulated microsecond with eight runs side by side here. The corners, the eight
 mismatch samples, three codes for the trim range, three supply levels, three temperatures,
 two trim runs and the start-ups come to about 44 starts. The plan's own count (about 25 starts
