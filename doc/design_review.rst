@@ -183,8 +183,9 @@ a bench that runs in CI unless it says otherwise.
        fails unless two windows twenty periods apart agree within 0.05%. ``supply`` runs at
        each corner's code and, at ss_cold, at code 0. The starts met that check only once the
        threshold loop settled within the fast-filter span: Cint stays at 1.8 pF and the
-       threshold RC stays shorted until the span ends (``doc/failures.md``, "The frequency
-       still moved after the fast-filter span").
+       threshold RC stays shorted until the span ends. The first window is read four periods
+       after the span, where the filtered gate has caught up with the converter
+       (``doc/failures.md``, "The frequency still moved after the fast-filter span").
      - ``osc``, ``supply``, ``trimrange``, ``trim``, ``startup`` and ``startup_late`` in CI;
        ``supply_code0`` (own row, ss_cold) and ``drift`` outside CI in
        ``crossings/damclk_crossings.toml``; ``tests/measure.test`` (TWO WINDOWS).
@@ -247,6 +248,8 @@ Review of the revised plan
      - CI cannot finish within 60 minutes as planned.
      - Serious
      - No start is longer than about 100 us, each level, code or temperature is its own start
-       after the span, and starts of one bench run side by side. The run is still longer than
-       60 minutes (see the README).
+       after the span, and starts of one bench run side by side. A start that several benches
+       need (the corner's code at its own supply) is simulated once a run and runs first, and
+       the trim bits of the fixture are sources rather than idle buffers. The run's time is in
+       the README.
      - The CI run; its time is in the README.
