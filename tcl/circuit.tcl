@@ -46,13 +46,18 @@ proc circuit::key {name} {
     set channel [open [file join $dir $name.sp]]
     set lines [lrange [split [read $channel] \n] 1 end]
     close $channel
+    # comment lines are left out: signoff names the bench in a comment of the cells' netlist
     set text [exec ngspice -v]
     foreach line $lines {
         if {[regexp {^\.include\s+(\S+)\s*$} $line -> path]} {
             set channel [open $path]
-            append text [read $channel]
+            foreach included [split [read $channel] \n] {
+                if {![string match {\**} $included]} {
+                    append text $included \n
+                }
+            }
             close $channel
-        } else {
+        } elseif {![string match {\**} $line]} {
             append text [string map [list "wrdata $name.txt" "wrdata start.txt"] $line] \n
         }
     }

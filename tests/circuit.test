@@ -59,6 +59,25 @@ test shared-1 {a deck run by two benches is simulated once, and the second copie
     tcltest::removeDirectory shared1
 } -result {1 1 1 1}
 
+test shared-5 {included files that differ only in comments share a start} -setup {
+    set root [tcltest::makeDirectory shared5]
+    set first_cells [tcltest::makeFile "* The cells of bench first\n.option reltol=1e-3\n" cells5a.spice]
+    set second_cells [tcltest::makeFile "* The cells of bench second\n.option reltol=1e-3\n" cells5b.spice]
+} -body {
+    bench_folder $root first
+    write_deck alpha [string map [list $::env(SIGNOFF_HEADER) $first_cells] [rc_deck alpha 1n]]
+    bench_folder $root second
+    write_deck beta [string map [list $::env(SIGNOFF_HEADER) $second_cells] [rc_deck beta 1n]]
+    set circuit::dir [file join $root spec second tt]
+    set second_key [circuit::key beta]
+    set circuit::dir [file join $root spec first tt]
+    expr {[circuit::key alpha] eq $second_key}
+} -cleanup {
+    tcltest::removeDirectory shared5
+    tcltest::removeFile cells5a.spice
+    tcltest::removeFile cells5b.spice
+} -result 1
+
 test shared-2 {decks that differ in one value are two starts} -setup {
     set root [tcltest::makeDirectory shared2]
 } -body {

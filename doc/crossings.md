@@ -22,6 +22,11 @@ and track runs at the first crossing ran out of signoff's 30 minutes while they 
 CPU. The second ran cmp, integ and track again at every crossing once the CI run had freed the
 cores (`make crossings BLOCK_BENCHES="cmp integ track"`).
 
+Two blocks changed after these runs, and neither was run at the crossings again. The
+comparator's MOFFT, which holds the tail off while disabled, became 4 um long, and part of the
+integrator's Cint now joins at the end of the fast-filter span instead of the bypass's. The
+integ bench's states (bypass on and off, Cs on and held) are the same circuits as before.
+
 | bench | figure | ss_cold_high_supply | ff_hot_low_supply | ff_hot_passives_high | ss_cold_passives_low | ss_hot | ff_cold |
 |---|---|---|---|---|---|---|---|
 | vi | pm_deg (at least 60) | 89.1 | 89.6 | 89.8 | 89.1 | 90.5 | 88.8 |
