@@ -25,39 +25,40 @@ VREF -> filter -+-> vi_ota -> pass device + Rdeg(code) -> trim string R(code) ->
 
 ## Results
 
-Every figure below is from the schematic with junction areas (no block is drawn yet) and from
-one run of `.ci/run` on a clean clone of commit 72025dc with an empty HOME, started on
-2026-12-25 (the CI run). It took 108.6 minutes on 8 cores and ended SIGNOFF FAIL. Jitter
-figures are estimates from .noise and kT/C terms.
+Every figure below is from the schematic with junction areas and estimated wire loads between
+the blocks (no block is drawn yet), from one run of `.ci/run` on a clean clone of commit
+5a4b497 with an empty HOME, started on 2026-12-26 (the CI run). It took 87.4 minutes on 8 cores
+and ended SIGNOFF FAIL. The pending list of that commit did not name startup_vref_late, which had settled
+before and did not in this run, and it still named six rows that the run met. The list now
+follows the run's report (those six removed, startup_vref_late added), so the landing commit's
+verdict should be SIGNOFF OPEN, but no run of the landing commit was made. Jitter figures are estimates from .noise and kT/C terms.
 
-Every whole-circuit bench now reads its frequency only after the fast-filter span and fails
-unless two windows twenty periods apart agree within 0.05%. No start from the EN-low operating
-point passed that check: the period still creeps by 0.06% to 0.3% in the twenty periods after
-the span, so those rows are not measured, and the table gives the windows that the benches
-printed. The start with EN before VREF, which begins from 0 V, did settle. The cause is open
-(`doc/failures.md`, "The frequency still moved after the fast-filter span"). In the same run
-every bench ran side by side, and the trimrange, startup, supply and drift benches ran past
-their 30 and 45 minute limits and were stopped; the commit after it gives every whole-circuit
-bench 110 minutes and moves drift and the code-0 supply row out of CI.
+Every whole-circuit bench reads its frequency four periods after the fast-filter span and fails
+unless two windows twenty periods apart agree within 0.05%. The starts at each corner's code
+now settle at every corner. Four mismatch samples, the starts at code 127 at tt and ff_hot and
+the start with EN before VREF at ss_cold still creep by 0.05% to 0.13%, so those rows have no
+figure and the table gives the windows
+(`doc/failures.md`, "The frequency still moved after the fast-filter span").
 
 | row | limit | tt | ss_cold | ff_hot | met |
 |---|---|---|---|---|---|
-| function_tt (osc.freq_mhz) | 0.95 to 1.05 MHz | not settled (1.0080, then 1.0071) | | | no |
-| function_mismatch, 8 samples | 0.95 to 1.05 MHz | not settled in 7 samples (windows 1.0002 to 1.0095, -0.057% to -0.110%), 1 stopped | | | no |
-| function (osc.rc_err_pct) | -5 to 5 % | not settled | stopped | stopped | no |
-| supply_current (osc.idd_ua) | at most 20 uA | not settled | | | no |
-| trim_range_down, trim_range_up | at least 20 % | stopped | stopped | stopped | no |
-| trim (trim.freq_err_pct) | -0.4 to 0.4 % | not settled (-0.089%) | not settled (-0.093%) | stopped | no |
-| supply (supply.shift_pct) | -0.5 to 0.5 % | stopped | stopped | not settled at 1.62 V (-0.110%) | no |
-| startup | at most 80 cycles | stopped | stopped | stopped; not settled (-0.079%) in a later signoff sim run | no |
-| jitter (estimate) | at most 150 ppm | 152.6 | 143.3 | 178.8 | no |
-| integrator_pm | at least 60 deg | 92.49 to 92.57 over the three corners | | | yes |
-| vi_pm | at least 60 deg | 88.94 to 90.16 over the three corners | | | yes |
-| trim_dnl (own row) | at most 0.5 LSB | worst 0.155 | | | yes |
-| track_lag (own row) | at most 0.1 mV | worst 0.040 | | | yes |
-| startup_vref_late (own row) | at most 80 cycles | | 24 | | yes |
-| supply_code0 (own row, outside CI now) | -0.5 to 0.5 % | | not settled (-0.139%) | | no |
-| temp_drift (stretch, tt, outside CI now) | -1 to 1 % | stopped | | | no |
+| function_tt (osc.freq_mhz) | 0.95 to 1.05 MHz | 1.006988 | | | yes |
+| function_mismatch, 8 samples | 0.95 to 1.05 MHz | 4 settled (1.0003 to 1.0104), 4 not settled (+0.051% to +0.126%) | | | no |
+| function (osc.rc_err_pct) | -5 to 5 % | -0.460 | -0.298 | -0.297 | yes |
+| supply_current (osc.idd_ua) | at most 20 uA | 19.48 | | | yes |
+| trim_range_down (trimrange.down_pct) | at least 20 % | code 127 not settled (-0.055%) | 40.2 | code 127 not settled (-0.124%) | no |
+| trim_range_up (trimrange.up_pct) | at least 20 % | as above | 6.83 | as above | no |
+| trim (trim.freq_err_pct) | -0.4 to 0.4 % | +0.225 (code 52) | -0.181 (code 8) | +0.158 (code 119) | yes |
+| supply (supply.shift_pct) | -0.5 to 0.5 % | -0.013 | +0.025 | +0.003 | yes |
+| startup (startup.cycles) | at most 80 cycles | 14 | 18 | 20 | yes |
+| jitter (estimate) | at most 150 ppm | 152.6 | 143.4 | 174.7 | no |
+| integrator_pm | at least 60 deg | 92.54 | 92.54 | 92.60 | yes |
+| vi_pm | at least 60 deg | 89.29 | 88.94 | 90.16 | yes |
+| trim_dnl (own row) | at most 0.5 LSB | 0.019 | 0.034 | 0.155 | yes |
+| track_lag (own row) | at most 0.1 mV | 0.016 | 0.040 | 0.005 | yes |
+| startup_vref_late (own row) | at most 80 cycles | | not settled (+0.074%) | | no |
+| supply_code0 (own row, outside CI) | -0.5 to 0.5 % | | not run since 72025dc | | no |
+| temp_drift (stretch, tt, outside CI) | -1 to 1 % | not run since 72025dc | | | no |
 | model, logic, flow rows | | not built | | | no |
 
 A blank cell is a row that the specification or the project sets at fewer corners. The trim
@@ -87,25 +88,29 @@ start at nice 10, so that the trim bench's second start, which needs the first, 
 
 ### Run time
 
-The CI run took 108.6 minutes on 8 cores, over the 60 minutes that the project allows (listed
-in `signoff/pending` as ci_time). A start is about 62 us of simulated time (the wait for the
-comparator's bias, 32 cycles to the end of the span and 24.5 periods for the windows), and a
-whole-circuit start cost 17 to 21 CPU-minutes in that run, read from the CPU time of each
-ngspice process while it ran. The bench times below are those per-start costs times the
-starts; signoff's report gives only the whole spec check (6512 s of wall time).
+The CI run took 87.4 minutes on 8 cores, over the 60 minutes that the project allows (listed
+in `signoff/pending` as ci_time). A start is about 66 us of simulated time (the wait for the
+comparator's bias, 32 cycles to the end of the span and 28.5 periods for the windows). signoff
+runs eight bench runs at a time in the order of the rows, and a bench that runs several starts
+side by side holds one of the eight, so the supply, trimrange and startup benches ran with up
+to fifteen ngspice processes on the eight cores. The CPU minutes below are the children's CPU
+time that each bench's runs wrote to their `NAME.cpu` files; a start shared with another bench
+is counted once, in the bench that simulated it.
 
 | bench | starts a corner | CPU minutes in all |
 |---|---|---|
-| osc | 1, and 8 mismatch samples at tt | about 210 |
-| supply | 3 side by side | about 180 |
-| trimrange | 3 side by side (codes nearest, 0, 127) | about 170 |
-| trim | 1, and 1 more where the anchor settles | about 80 |
-| startup | 1 | about 60 |
-| startup_late | 1, at ss_cold | about 20 |
-| jitter, vi, integ, cmp, track, and the fault | block runs | under 5 each |
+| osc | 1, and 8 mismatch samples at tt | 194.7 |
+| trimrange | 3 side by side (the corner's code, shared, and codes 0 and 127) | 131.7 |
+| supply | 3 side by side (the corner's own level shared) | 123.4 |
+| trim | 1 anchor at 1.8 V and 27 C (shared with osc at tt) and 1 check | 84.1 |
+| startup | 1 | 51.2 |
+| startup_late | 1, at ss_cold | 16.8 |
+| jitter | block runs | 4.6 |
+| vi, integ, track | decks that signoff runs itself, so no CPU time is written; their runs took 7 s, 68 s and 8 minutes of wall time in all | |
+| faults | the trim_segment_swap patch and the vi bench | 3 s of wall time |
 
-Outside CI: drift (three starts at tt, about 60) and supply_code0 (two starts at ss_cold,
-about 40), with `signoff sim crossings/damclk_crossings.toml BENCH --corner C`.
+Outside CI: drift (three starts at tt) and supply_code0 (two starts at ss_cold), with
+`signoff sim crossings/damclk_crossings.toml BENCH --corner C`.
 
 ## Tools
 

@@ -370,16 +370,29 @@ comparator's MOFFT is 4 um long, and every bench reads its first window four per
 span's end instead of at it. Read that way, the saved ff_hot runs give -0.025% with the boost
 ending at the bypass and the short MOFFT, and +0.031% with the boost ending at cycle 4 and the
 long MOFFT, and the tt run of commit 0c5d4b7 gives -0.035% instead of -0.089%. The shipped pair
-(boost to the bypass's end, long MOFFT) was first run at ff_hot in the CI run. Reading later
+(boost to the bypass's end, long MOFFT) gave +0.003% at ff_hot, -0.021% at ss_cold and +0.003%
+at tt in the osc bench of the CI run of commit 5a4b497, where four of the eight mismatch samples
+(+0.051% to +0.126%) and code 127 at tt and ff_hot (-0.055%, -0.124%) still failed the check. Reading later
 costs four periods a start.
 
 ## The sign-off run is longer than 60 minutes
 
 Every start now runs to the fast-filter span (32 cycles), then for 24.5 periods more for the
-two windows (28.5 since the first window moved four periods later), and waits for the comparator's RDY first: about 62 us, some 18 CPU-minutes at 17
-s of CPU per simulated microsecond with eight runs side by side here. The corners, the eight
+two windows (28.5 since the first window moved four periods later), and waits for the
+comparator's RDY first: about 62 us, some 18 CPU-minutes at 17 s of CPU per simulated
+microsecond with eight runs side by side here. The corners, the eight
 mismatch samples, three codes for the trim range, three supply levels, three temperatures,
 two trim runs and the start-ups come to about 44 starts. The plan's own count (about 25 starts
 of 55 us for 600 CPU-minutes) already exceeded 60 minutes, and a larger time step or a looser
 truncation tolerance broke the flip-flops (see the simulation note above). The run's time is in
 the README.
+
+Attempt on 2026-12-26: a start that several benches need (the corner's code at its own supply,
+four benches at each corner) is simulated once a run, and the fixture's trim bits come from
+sources instead of idle buffers. signoff runs eight bench runs at a time, in the order of the
+rows, and a bench that runs three starts side by side holds one of the eight. The first CI run,
+on a clean clone of commit f18aa09, was stopped after 22 minutes: every bench had
+simulated its own copy of the shared start, because signoff names the bench in a comment line
+of the cells' netlist, which was part of the key. Comment lines are now left out of the key
+(`tests/circuit.test`, shared-5), and the CI run was started again.
+
