@@ -8,7 +8,7 @@ set vth_floor 0.4
 
 set law [circuit::string_law]
 set code [circuit::nearest_code $law $circuit::period]
-lassign [circuit::start osc $code [circuit::record $law $code] {urgent 1}] times clk current vth fast
+lassign [circuit::start osc $code [circuit::record $law $code]] times clk current vth fast
 lassign [circuit::edges $times $clk $fast] edges from
 lassign [circuit::frequency $edges $from] freq difference
 

@@ -13,7 +13,7 @@ set names {}
 foreach level $levels {
     set name level_[string map {. p} $level]
     # the corner's own level is the osc start itself, so that the benches share one start
-    set settings [expr {$level == $circuit::vdd ? {urgent 1} : [list supply "{$level + 0}" half [expr {$level / 2}]]}]
+    set settings [expr {$level == $circuit::vdd ? {} : [list supply "{$level + 0}" half [expr {$level / 2}]]}]
     circuit::prepare $name $code [circuit::record $law $code] $settings
     lappend names $name
 }

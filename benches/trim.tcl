@@ -8,7 +8,7 @@ circuit::setup trim
 set target 1e6
 
 proc transistors {law code} {
-    circuit::prepare trim_$code $code [circuit::record $law $code] {urgent 1}
+    circuit::prepare trim_$code $code [circuit::record $law $code]
     circuit::run trim_$code
     lassign [circuit::settled trim_$code] freq difference
     puts [format "code %3d: %.6f MHz, windows %.4f%% apart" $code [expr {$freq / 1e6}] \

@@ -7,7 +7,7 @@ set law [circuit::string_law]
 set nominal [circuit::nearest_code $law $circuit::period]
 set codes [list $nominal 0 127]
 foreach code $codes {
-    circuit::prepare code_$code $code [circuit::record $law $code] [list urgent [expr {$code == $nominal}]]
+    circuit::prepare code_$code $code [circuit::record $law $code]
 }
 circuit::run [lmap code $codes {string cat code_$code}]
 

@@ -249,7 +249,7 @@ Review of the revised plan
      - Serious
      - No start is longer than about 100 us, each level, code or temperature is its own start
        after the span, and starts of one bench run side by side. A start that several benches
-       need (the corner's code at its own supply) is simulated once a run and runs first, and
+       need (the corner's code at its own supply) is simulated once a run, and
        the trim bits of the fixture are sources rather than idle buffers. The run's time is in
        the README.
      - The CI run; its time is in the README.

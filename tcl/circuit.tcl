@@ -147,15 +147,10 @@ proc circuit::run {names} {
     variable dir
     set own [claim $names]
     if {[llength $own]} {
-        variable niceness
         # the CPU time of the starts run here goes into NAME.cpu, for the README's bench times
-        set script {cd "$1" && cpu="$3.cpu" && shift && while [ $# -gt 0 ]; do
-            nice -n "$1" ngspice -b "$2.sp" > "$2.log" 2>&1 & shift 2; done; wait; times > "$cpu"}
-        set pairs {}
-        foreach name $own {
-            lappend pairs [expr {[info exists niceness($name)] ? $niceness($name) : 0}] $name
-        }
-        set status [catch {exec sh -c $script sh $dir {*}$pairs} message]
+        set script {cd "$1" && cpu="$2.cpu" && shift && for name in "$@"; do
+            ngspice -b "$name.sp" > "$name.log" 2>&1 & done; wait; times > "$cpu"}
+        set status [catch {exec sh -c $script sh $dir {*}$own} message]
         foreach name $own {
             if {$status || [catch {check $name}]} {
                 publish $name failed
@@ -268,21 +263,15 @@ proc circuit::rc {law code} {
 # WHOLE CIRCUIT
 # One start of the macro in its fixture. Settings may give the supply, VREF and EN sources as
 # PWL texts, uic for a start from 0 V, the level at which FAST is read, control lines to put
-# before the transient (alter, option temp), and urgent for a start that another bench waits
-# for. The record ends a given number of periods after the fast-filter span, the period taken
+# before the transient (alter, option temp). The record ends a given number of periods after the fast-filter span, the period taken
 # from the span itself (sixteen periods), and never later than $limit. Reading gives the times,
 # CLK, the supply current, the threshold and FAST.
 proc circuit::prepare {name code limit {settings {}}} {
     variable root
     variable vdd
     set settings [dict merge [list supply "{vdd}" vref 0.6 en "pwl(0 0 20n 0 22n {vdd})" \
-        uic "" before "" half [expr {$vdd / 2}] periods 28.5 urgent 0] $settings]
+        uic "" before "" half [expr {$vdd / 2}] periods 28.5] $settings]
     dict with settings {}
-    # A start that the trim bench's second start waits for (the corner's own code at its own
-    # supply) runs at the normal priority, every other whole-circuit start at nice 10, so that
-    # the longest chain of starts in a sign-off run finishes first.
-    variable niceness
-    set niceness($name) [expr {$urgent ? 0 : 10}]
     write $name "
 .include [file join $root spice damclk_phase.spice]
 .include [file join $root spice damclk.spice]

@@ -83,8 +83,7 @@ The corner's code at the corner's own supply is the start of `osc`, the anchor o
 reference of `trimrange` and one level of `supply`. Each deck is simulated once a run: decks
 are keyed by their text and the text of every file they include, the first bench to reach a
 key simulates it, and the others wait and copy its log and vectors (a `NAME.shared` note in
-their run folder says so). The corner's own start runs at normal priority and every other
-start at nice 10, so that the trim bench's second start, which needs the first, is not last.
+their run folder says so).
 
 ### Run time
 

@@ -396,3 +396,8 @@ simulated its own copy of the shared start, because signoff names the bench in a
 of the cells' netlist, which was part of the key. Comment lines are now left out of the key
 (`tests/circuit.test`, shared-5), and the CI run was started again.
 
+That run also gave the corner's own start the normal priority and every other start nice 10,
+so that the trim bench's second start would not wait behind them. Since signoff holds eight
+bench runs at a time in the order of the rows, the niced trimrange starts instead became the
+longest chain (42 minutes of wall time), so the priorities were taken out after the run.
+
