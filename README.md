@@ -31,7 +31,9 @@ the blocks (no block is drawn yet), from one run of `.ci/run` on a clean clone o
 and ended SIGNOFF FAIL. The pending list of that commit did not name startup_vref_late, which had settled
 before and did not in this run, and it still named six rows that the run met. The list now
 follows the run's report (those six removed, startup_vref_late added), so the landing commit's
-verdict should be SIGNOFF OPEN, but no run of the landing commit was made. Jitter figures are estimates from .noise and kT/C terms.
+verdict should be SIGNOFF OPEN, but no run of the landing commit was made. After the run
+the start priorities (nice levels) were also taken out of `tcl/circuit.tcl` and the
+benches; they changed no deck, only the order in which the starts got the CPU. Jitter figures are estimates from .noise and kT/C terms.
 
 Every whole-circuit bench reads its frequency four periods after the fast-filter span and fails
 unless two windows twenty periods apart agree within 0.05%. The starts at each corner's code
