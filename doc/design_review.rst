@@ -209,6 +209,46 @@ a bench that runs in CI unless it says otherwise.
        35 fF on one that reaches both ramps or most blocks, until the top cell is drawn.
      - Every whole-circuit bench simulates the top cell with them.
 
+Found while closing the corners
+-------------------------------
+
+These came from the whole-circuit runs at the corners, not from a review. Each is in
+``doc/failures.md`` with its runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 32 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - T1
+     - The string covered 1.79 between its ends, while the ss_cold and ff_hot codes lie 1.57
+       apart, so the trim range up at ss_cold was 6.8% and down at ff_hot about 6%.
+     - Serious
+     - The base is 0.65 of the tt code's resistance and the step 961 Ohm, a ratio of 2.51.
+       Half a step is then 0.49% at the slow process's trim code: a 7-bit linear string cannot
+       hold 0.4% there with the range that the corners need, and a law of equal relative steps
+       is left for a revision of the plan.
+     - ``trimrange`` and ``trim`` at every corner; ``vi`` (trim_dnl).
+   * - T2
+     - The frequency follows the virtual ground's level, and with the integrator loop near
+       30 kHz (``integ``, ugf_khz) that level still moves after the fast-filter span, more in
+       some mismatch samples than others.
+     - Serious
+     - Not fixed: the samples that creep are listed. A virtual ground that settles within a
+       half period needs a much faster integrator OTA than the current budget allows.
+     - ``osc`` with its 8 samples.
+   * - T3
+     - At code 0 and ff_hot the threshold sits on the integrator OTA's 0.4 V output floor,
+       because the comparator's delay does not fall as fast as the ramp's slope rises.
+     - Serious
+     - Not fixed: code 0 does not settle at ss_cold and ff_hot, so ``trimrange`` gives no
+       figure there.
+     - ``trimrange``.
+
 Review of the revised plan
 --------------------------
 

@@ -401,3 +401,81 @@ so that the trim bench's second start would not wait behind them. Since signoff 
 bench runs at a time in the order of the rows, the niced trimrange starts instead became the
 longest chain (42 minutes of wall time), so the priorities were taken out after the run.
 
+
+Attempt on 2026-12-26 (second session): the simulator's settings. The osc deck at tt (code 51)
+was run by hand with the settings of its sign-off run changed one at a time, four runs side by
+side, each ngspice on one thread. The baseline (1 ns step limit, `trtol=1`) took 16.6
+CPU-minutes and read 1.006959 then 1.006988 MHz.
+
+| settings | CPU minutes | windows, MHz | verdict |
+|---|---|---|---|
+| 2 ns step limit | 15.5 | 1.006965, 1.007001 | 7% less CPU, same figures; not taken, too small to matter |
+| Gear integration, 1 ns and 2 ns | over 17 (stopped) | | slower |
+| 2 ns step limit, `trtol=2` | 9.8 | 1.007432, none | the fast-filter span ended four periods early: the counter miscounted, as with the default tolerance before |
+| 2 ns step limit, `bypass=1` | 12.0 | 0.994778, 0.975621 | wrong: the frequency moved by 2% |
+
+At 2400 time points a simulated microsecond, 60% of them under 0.1 ns at the logic edges, the
+cost is in the phase logic's edges, which the settings cannot remove without breaking the
+counter. Only fewer starts, shorter starts or fewer logic transistors can bring the run under
+60 minutes. The count is about 31 starts of 17 to 20 CPU-minutes, some 530 CPU-minutes, 66
+minutes on eight cores before any wait, so the row stays listed.
+
+## The trim range fell short at ss_cold and ff_hot
+
+In the CI run of commit 5a4b497 trim_range_up at ss_cold was 6.83% against 20%. The string's
+law at each corner (an operating point at every code, as the benches take it) showed why: the
+string covered a ratio of 1.79 from code 0 to code 127, while the codes that put 2RC nearest 1
+us at ss_cold and ff_hot (11 and 109) lie a ratio of 1.57 apart, because the resistors (res
+high against low, about 1.34) and the MIM capacitors (cap high against low, about 1.26) both
+spread. Code 0 was 6.9% faster than code 11 at ss_cold, and code 127 only 6.2% slower than
+code 109 at ff_hot (the second was hidden because code 127 did not settle there). Both corners
+need about 1.2 x 1.25 x 1.57 = 2.35 between the ends of the string.
+
+Fix: the base falls from 0.76 to 0.65 of the tt code's resistance and the step rises from 576
+to 961 Ohm (each segment's length is (2^k x 961 + 40.5 - 278.3)/230.3 um, the 40.5 Ohm being
+the switch and 278.3 Ohm the segment's heads, both fitted to the kit's res_high_po_1p41 at
+tt). The law now gives a ratio of 2.51, up 23.8% and down 50.7% at ss_cold, up 95% and down
+22.2% at ff_hot, and the codes become 45 at tt, 20 at ss_cold and 79 at ff_hot. The trim
+search on the new law, anchored by the old anchors, was predicted to return codes 45, 18 and
+85 at 1.8 V and 27 C with errors of -0.05%, +0.09% and +0.05%; the step was chosen 1.2% above
+the plain ratio so that the three predicted errors stay well inside 0.4%.
+
+What this costs: a 7-bit linear string cannot give both. Half a step is 0.39% at the tt code,
+0.49% at the ss code at 27 C and 0.6% at code 0, so at the slow process a trim can land up to
+0.49% away from 1 MHz; with a ratio small enough for 0.4% there (about 2.2), the range at the
+two corners is short again. The plan's "half a code step at the short end is 0.30%" does not
+hold with the range that the corners need; a law with equal relative steps (a geometric
+string, or the low bits on the mirror ratio) would give 0.34% for the same range, and is left
+for a later revision of the plan (`doc/design_review.rst`, T1).
+
+Runs: `signoff sim` of osc and trimrange at ss_cold and ff_hot with the new string (codes 20
+and 79; osc settled at -0.021% and +0.003%, rc_err -0.297% and -0.298%). Code 127 settled at
+both corners (0.491856 MHz at ss_cold, down 50.9%; 0.773046 MHz at ff_hot, down 22.8%), and
+code 0 crept at both (1.243893 then 1.242747 MHz at ss_cold, -0.092%; 1.956728 then 1.953360
+MHz at ff_hot, -0.172%), so the bench gave no figure (next entry).
+
+## Starts that still creep: the virtual ground's level
+
+Hand-run copies of the osc deck at tt (code 51) for mismatch samples 1 to 4 and of the
+trimrange deck at ff_hot code 0, with the loop's nodes saved, showed where the rest of the
+creep comes from. The loop holds the mean Cs sample at VREF plus the virtual ground's level,
+so the frequency follows VG one for one (1 mV is 0.17%).
+
+- Mismatch: samples 2 and 3 crept (+0.064%, +0.126%), 1 and 4 settled (-0.010%, +0.002%).
+  The string node and the filtered gate stood still to a few microvolts. In sample 3 the
+  threshold rose by 1.3 mV in the eight periods after the span and then fell back with the
+  k = 1/24 loop's 24 us, and VG sat at +2.3 to +2.7 mV, though the integrator OTA's offset
+  alone (a DC run of the OTA as a follower at VO = 0.45 V) is -0.83 mV in that sample and
+  also -0.83 mV in sample 4, which settled. The level that VG keeps between the Cs dumps
+  moves when the last 10.2 pF of Cint joins at the span's end, and the slow loop then takes
+  it up over more than the 24 periods that the bench reads. The offset at the join alone does
+  not explain the four samples; the next step is VG's level against the OTA's settling
+  between dumps.
+- Fast codes: at ff_hot code 0 (1.96 MHz) the threshold sits at 0.404 V, on the 0.4 V floor
+  of the integrator OTA's output, because the comparator's delay does not fall with the
+  larger current as fast as the ramp's slope rises. There the OTA has little gain, VG moved
+  from -0.87 to -0.04 mV while VO rose by 3 mV, and the frequency fell by 0.17%. The gate
+  line also still moved by 0.2 mV at the span's end, which at 2 MHz is only 8 us after the
+  vi_ota boost ends.
+
+Not fixed in this session; the rows stay listed with these windows.
