@@ -234,12 +234,15 @@ These came from the whole-circuit runs at the corners, not from a review. Each i
        is left for a revision of the plan.
      - ``trimrange`` and ``trim`` at every corner; ``vi`` (trim_dnl).
    * - T2
-     - The frequency follows the virtual ground's level, and with the integrator loop near
-       30 kHz (``integ``, ugf_khz) that level still moves after the fast-filter span, more in
-       some mismatch samples than others.
+     - The frequency follows the virtual ground's level, which sits at the integrator OTA's
+       offset; the last 10.2 pF of Cint waits with its VG side at VSS, so its join at the
+       span's end moves VO by about 0.85 times that offset, and the k = 1/24 loop takes it up
+       over more periods than the bench reads. Samples with a few mV of offset creep.
      - Serious
-     - Not fixed: the samples that creep are listed. A virtual ground that settles within a
-       half period needs a much faster integrator OTA than the current budget allows.
+     - Not fixed: a join without a step needs the waiting capacitor held at VG's own level,
+       which only a connection to VG gives (and that slows the loop in the span again), or an
+       auto-zeroed integrator OTA; left for the OTA's drawn revision. The samples that creep
+       are listed.
      - ``osc`` with its 8 samples.
    * - T3
      - At code 0 and ff_hot the threshold sits on the integrator OTA's 0.4 V output floor,

@@ -25,7 +25,11 @@ cores (`make crossings BLOCK_BENCHES="cmp integ track"`).
 Two blocks changed after these runs, and neither was run at the crossings again. The
 comparator's MOFFT, which holds the tail off while disabled, became 4 um long, and part of the
 integrator's Cint now joins at the end of the fast-filter span instead of the bypass's. The
-integ bench's states (bypass on and off, Cs on and held) are the same circuits as before.
+integ bench's states (bypass on and off, Cs on and held) are the same circuits as before. The trim string was
+widened later still (commit 38aab73, `doc/failures.md`, "The trim range fell short at ss_cold
+and ff_hot"), so the vi bench's figures below are those of the old string; at code 0 the new
+string carries about 16% more current, which lowers the pass gate's margin at the low-supply
+crossings.
 
 | bench | figure | ss_cold_high_supply | ff_hot_low_supply | ff_hot_passives_high | ss_cold_passives_low | ss_hot | ff_cold |
 |---|---|---|---|---|---|---|---|

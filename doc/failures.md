@@ -434,25 +434,28 @@ need about 1.2 x 1.25 x 1.57 = 2.35 between the ends of the string.
 Fix: the base falls from 0.76 to 0.65 of the tt code's resistance and the step rises from 576
 to 961 Ohm (each segment's length is (2^k x 961 + 40.5 - 278.3)/230.3 um, the 40.5 Ohm being
 the switch and 278.3 Ohm the segment's heads, both fitted to the kit's res_high_po_1p41 at
-tt). The law now gives a ratio of 2.51, up 23.8% and down 50.7% at ss_cold, up 95% and down
-22.2% at ff_hot, and the codes become 45 at tt, 20 at ss_cold and 79 at ff_hot. The trim
-search on the new law, anchored by the old anchors, was predicted to return codes 45, 18 and
-85 at 1.8 V and 27 C with errors of -0.05%, +0.09% and +0.05%; the step was chosen 1.2% above
-the plain ratio so that the three predicted errors stay well inside 0.4%.
+tt). The law gives a ratio of 2.51 between the ends, and the codes become 44 at tt, 20 at
+ss_cold and 79 at ff_hot. The trim search on the new law, anchored by the old runs' anchors,
+predicted codes 45, 18 and 85 at 1.8 V and 27 C with errors of -0.05%, +0.09% and +0.05%; the
+step was chosen 1.2% above the plain ratio so that the three predicted errors stay well inside
+0.4%. The trim bench then gave -0.047% (code 45), +0.086% (code 18) and +0.071% (code 85).
 
 What this costs: a 7-bit linear string cannot give both. Half a step is 0.39% at the tt code,
 0.49% at the ss code at 27 C and 0.6% at code 0, so at the slow process a trim can land up to
 0.49% away from 1 MHz; with a ratio small enough for 0.4% there (about 2.2), the range at the
 two corners is short again. The plan's "half a code step at the short end is 0.30%" does not
 hold with the range that the corners need; a law with equal relative steps (a geometric
-string, or the low bits on the mirror ratio) would give 0.34% for the same range, and is left
+string, or the low bits on the mirror ratio) would give 0.36% for the same range, and is left
 for a later revision of the plan (`doc/design_review.rst`, T1).
 
-Runs: `signoff sim` of osc and trimrange at ss_cold and ff_hot with the new string (codes 20
-and 79; osc settled at -0.021% and +0.003%, rc_err -0.297% and -0.298%). Code 127 settled at
-both corners (0.491856 MHz at ss_cold, down 50.9%; 0.773046 MHz at ff_hot, down 22.8%), and
-code 0 crept at both (1.243893 then 1.242747 MHz at ss_cold, -0.092%; 1.956728 then 1.953360
-MHz at ff_hot, -0.172%), so the bench gave no figure (next entry).
+Runs: `signoff sim` of osc, trimrange and trim at the three corners with the new string. The
+corner's code settled everywhere (1.007362 MHz at tt, 1.0017 at ss_cold, 1.0018 at ff_hot;
+rc_err -0.460%, -0.297%, -0.298%), and so did code 127: 0.609556 MHz at tt (down 39.5%),
+0.491856 at ss_cold (down 50.9%) and 0.773046 at ff_hot (down 22.8%). Code 0 crept at every
+corner (tt 1.542028 then 1.540409 MHz, -0.105%; ss_cold -0.092%; ff_hot 1.956728 then 1.953360
+MHz, -0.172%), so up_pct has no figure (next entry). The trimrange bench now prints each of its
+two figures when its own two starts settled, instead of failing both on the first unsettled
+start.
 
 ## Starts that still creep: the virtual ground's level
 
@@ -462,15 +465,19 @@ creep comes from. The loop holds the mean Cs sample at VREF plus the virtual gro
 so the frequency follows VG one for one (1 mV is 0.17%).
 
 - Mismatch: samples 2 and 3 crept (+0.064%, +0.126%), 1 and 4 settled (-0.010%, +0.002%).
-  The string node and the filtered gate stood still to a few microvolts. In sample 3 the
-  threshold rose by 1.3 mV in the eight periods after the span and then fell back with the
-  k = 1/24 loop's 24 us, and VG sat at +2.3 to +2.7 mV, though the integrator OTA's offset
-  alone (a DC run of the OTA as a follower at VO = 0.45 V) is -0.83 mV in that sample and
-  also -0.83 mV in sample 4, which settled. The level that VG keeps between the Cs dumps
-  moves when the last 10.2 pF of Cint joins at the span's end, and the slow loop then takes
-  it up over more than the 24 periods that the bench reads. The offset at the join alone does
-  not explain the four samples; the next step is VG's level against the OTA's settling
-  between dumps.
+  The string node and the filtered gate stood still to a few microvolts. In sample 3 VG sat
+  at +2.3 to +2.7 mV between the Cs dumps, and when the last 10.2 pF of Cint joined at the
+  span's end, VG's level fell by 1.2 mV and the threshold rose by 1.3 mV over the next eight
+  periods, then fell back with the k = 1/24 loop's 24 us. That is the step that a join must
+  give: CINT2 to CINT4 wait with their VG side held at VSS, so joining them to a VG that sits
+  at the OTA's offset moves VO by 10.2/12 of that offset, and the slow loop takes it up over
+  more periods than the bench reads. (A DC run of the OTA alone as a follower gave -0.83 mV
+  in both samples 3 and 4, but that deck holds only the OTA, and ngspice takes the mismatch
+  draws from one seeded sequence in the order in which it reads the devices, so the two decks
+  need not give the OTA the same draws; the level in the whole circuit is the one that counts.) A join
+  without that step needs cx2 held at VG's own level, which only a connection to VG gives,
+  and that brings back the slow loop during the span; an auto-zeroed integrator OTA would
+  remove it, and is left for the OTA's drawn revision.
 - Fast codes: at ff_hot code 0 (1.96 MHz) the threshold sits at 0.404 V, on the 0.4 V floor
   of the integrator OTA's output, because the comparator's delay does not fall with the
   larger current as fast as the ramp's slope rises. There the OTA has little gain, VG moved
