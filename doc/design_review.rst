@@ -199,7 +199,8 @@ a bench that runs in CI unless it says otherwise.
      - Minor
      - Not done: a wider pair and tail (68 mV of tail Vds with the boost on at code 0,
        against 33 mV) was tried and taken back, because the frequency then settled more
-       slowly after the fast-filter span (see ``doc/failures.md``).
+       slowly after the fast-filter span (see ``doc/failures.md``). On the widened string the
+       tail keeps 45.8 mV (CI run of commit 82b4c85).
      - ``vi`` prints tail_vds_mv, and pm_deg in all three filter states; the item is open in
        ``signoff/pending``.
    * - M1

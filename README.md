@@ -27,36 +27,36 @@ VREF -> filter -+-> vi_ota -> pass device + Rdeg(code) -> trim string R(code) ->
 
 Every figure below is from the schematic with junction areas and estimated wire loads between
 the blocks (no block is drawn yet), from one run of `.ci/run` on a clean clone of commit
-5a4b497 with an empty HOME, started on 2026-12-26 (the CI run). It took 87.4 minutes on 8 cores
-and ended SIGNOFF FAIL. The pending list of that commit did not name startup_vref_late, which had settled
-before and did not in this run, and it still named six rows that the run met. The list now
-follows the run's report (those six removed, startup_vref_late added), so the landing commit's
-verdict should be SIGNOFF OPEN, but no run of the landing commit was made. After the run
-the start priorities (nice levels) were also taken out of `tcl/circuit.tcl` and the
-benches; they changed no deck, only the order in which the starts got the CPU. Jitter figures are estimates from .noise and kT/C terms.
+82b4c85 with an empty HOME and `../shared` beside it, started on 2026-12-26 at 10:36 (the CI
+run). It took 84.6 minutes on 8 cores and ended SIGNOFF OPEN: 11 of the 21 sign-off items of
+the spec check passed, and every item that failed is listed in `signoff/pending`. It is not a
+sign-off, and it is over the 60 minutes that the project allows (ci_time in the list). The
+commits after it change only the README, `doc/` and `signoff/pending`. Jitter figures are
+estimates from .noise and kT/C terms.
 
 Every whole-circuit bench reads its frequency four periods after the fast-filter span and fails
-unless two windows twenty periods apart agree within 0.05%. The starts at each corner's code
-now settle at every corner. Four mismatch samples, the starts at code 127 at tt and ff_hot and
-the start with EN before VREF at ss_cold still creep by 0.05% to 0.13%, so those rows have no
-figure and the table gives the windows
-(`doc/failures.md`, "The frequency still moved after the fast-filter span").
+unless two windows twenty periods apart agree within 0.05%. The trim string was widened before
+this run (`doc/failures.md`, "The trim range fell short at ss_cold and ff_hot"), which moved the
+corners' codes to 44, 20 and 79. The starts at each corner's code and at code 127 settle at
+every corner; four mismatch samples, code 0 at every corner and the start with EN before VREF
+still creep, so those rows have no figure and the table gives the windows
+(`doc/failures.md`, "Starts that still creep: the virtual ground's level").
 
 | row | limit | tt | ss_cold | ff_hot | met |
 |---|---|---|---|---|---|
-| function_tt (osc.freq_mhz) | 0.95 to 1.05 MHz | 1.006988 | | | yes |
-| function_mismatch, 8 samples | 0.95 to 1.05 MHz | 4 settled (1.0003 to 1.0104), 4 not settled (+0.051% to +0.126%) | | | no |
-| function (osc.rc_err_pct) | -5 to 5 % | -0.460 | -0.298 | -0.297 | yes |
-| supply_current (osc.idd_ua) | at most 20 uA | 19.48 | | | yes |
-| trim_range_down (trimrange.down_pct) | at least 20 % | code 127 not settled (-0.055%) | 40.2 | code 127 not settled (-0.124%) | no |
-| trim_range_up (trimrange.up_pct) | at least 20 % | as above | 6.83 | as above | no |
-| trim (trim.freq_err_pct) | -0.4 to 0.4 % | +0.225 (code 52) | -0.181 (code 8) | +0.158 (code 119) | yes |
-| supply (supply.shift_pct) | -0.5 to 0.5 % | -0.013 | +0.025 | +0.003 | yes |
-| startup (startup.cycles) | at most 80 cycles | 14 | 18 | 20 | yes |
-| jitter (estimate) | at most 150 ppm | 152.6 | 143.4 | 174.7 | no |
-| integrator_pm | at least 60 deg | 92.54 | 92.54 | 92.60 | yes |
-| vi_pm | at least 60 deg | 89.29 | 88.94 | 90.16 | yes |
-| trim_dnl (own row) | at most 0.5 LSB | 0.019 | 0.034 | 0.155 | yes |
+| function_tt (osc.freq_mhz) | 0.95 to 1.05 MHz | 1.007362 | | | yes |
+| function_mismatch, 8 samples | 0.95 to 1.05 MHz | 4 settled (samples 1, 4, 6, 8: 1.007146, 1.006153, 1.005834, 1.015696), 4 not settled (2, 3, 5, 7: +0.064%, +0.126%, +0.084%, +0.051%) | | | no |
+| function (osc.rc_err_pct) | -5 to 5 % | -0.460 | -0.297 | -0.298 | yes |
+| supply_current (osc.idd_ua) | at most 20 uA | 19.49 | | | yes |
+| trim_range_down (trimrange.down_pct) | at least 20 % | 39.49 | 50.90 | 22.83 | yes |
+| trim_range_up (trimrange.up_pct) | at least 20 % | code 0 not settled (-0.105%) | code 0 not settled (-0.092%) | code 0 not settled (-0.172%) | no |
+| trim (trim.freq_err_pct) | -0.4 to 0.4 % | -0.047 (code 45) | +0.086 (code 18) | +0.071 (code 85) | yes |
+| supply (supply.shift_pct) | -0.5 to 0.5 % | -0.018 | +0.029 | +0.004 | yes |
+| startup (startup.cycles) | at most 80 cycles | 14 | 18 | 21 | yes |
+| jitter (estimate) | at most 150 ppm | 152.6 | 143.2 | 174.8 | no |
+| integrator_pm | at least 60 deg | 92.60 | 92.61 | 92.62 | yes |
+| vi_pm | at least 60 deg | 88.98 | 88.64 | 89.89 | yes |
+| trim_dnl (own row) | at most 0.5 LSB | 0.007 | 0.033 | 0.087 | yes |
 | track_lag (own row) | at most 0.1 mV | 0.016 | 0.040 | 0.005 | yes |
 | startup_vref_late (own row) | at most 80 cycles | | not settled (+0.074%) | | no |
 | supply_code0 (own row, outside CI) | -0.5 to 0.5 % | | not run since 72025dc | | no |
@@ -64,10 +64,10 @@ figure and the table gives the windows
 | model, logic, flow rows | | not built | | | no |
 
 A blank cell is a row that the specification or the project sets at fewer corners. The trim
-rows run at 1.8 V and 27 C at each corner's process. For the block rows the CI report keeps the
-range or the worst value over the three corners. Rows not met or not built are listed, with their reasons, in `signoff/pending`, and
-the design failures met on the way are in `doc/failures.md`. The crossing runs are in
-`doc/crossings.md`.
+rows run at 1.8 V and 27 C at each corner's process. The block rows' figures at each corner are
+read from their run logs in the CI run's folder. Rows not met or not
+built are listed, with their reasons, in `signoff/pending`, and the design failures met on the
+way are in `doc/failures.md`. The crossing runs are in `doc/crossings.md`.
 
 ## Commands
 
@@ -89,26 +89,33 @@ their run folder says so).
 
 ### Run time
 
-The CI run took 87.4 minutes on 8 cores, over the 60 minutes that the project allows (listed
+The CI run took 84.6 minutes on 8 cores, over the 60 minutes that the project allows (listed
 in `signoff/pending` as ci_time). A start is about 66 us of simulated time (the wait for the
-comparator's bias, 32 cycles to the end of the span and 28.5 periods for the windows). signoff
-runs eight bench runs at a time in the order of the rows, and a bench that runs several starts
-side by side holds one of the eight, so the supply, trimrange and startup benches ran with up
-to fifteen ngspice processes on the eight cores. The CPU minutes below are the children's CPU
-time that each bench's runs wrote to their `NAME.cpu` files; a start shared with another bench
-is counted once, in the bench that simulated it.
+comparator's bias, 32 cycles to the end of the span and 28.5 periods for the windows); at code
+127 it is longer in time, at code 0 shorter. signoff runs eight bench runs at a time in the
+order of the rows, and a bench that runs several starts side by side holds one of the eight,
+so the run had up to nineteen ngspice processes on the eight cores. The trim bench at ff_hot,
+whose anchor and check are two starts one after the other, started late in that order and
+ended the run. The CPU minutes below are the children's CPU time that each bench's runs wrote
+to their `NAME.cpu` files; a start shared with another bench is counted once, in the bench
+that simulated it.
 
 | bench | starts a corner | CPU minutes in all |
 |---|---|---|
-| osc | 1, and 8 mismatch samples at tt | 194.7 |
-| trimrange | 3 side by side (the corner's code, shared, and codes 0 and 127) | 131.7 |
-| supply | 3 side by side (the corner's own level shared) | 123.4 |
-| trim | 1 anchor at 1.8 V and 27 C (shared with osc at tt) and 1 check | 84.1 |
-| startup | 1 | 51.2 |
-| startup_late | 1, at ss_cold | 16.8 |
-| jitter | block runs | 4.6 |
-| vi, integ, track | decks that signoff runs itself, so no CPU time is written; their runs took 7 s, 68 s and 8 minutes of wall time in all | |
+| osc | 1, and 8 mismatch samples at tt | 184.6 |
+| supply | 3 side by side (the corner's own level shared) | 116.6 |
+| trimrange | 3 side by side (the corner's code, shared, and codes 0 and 127) | 112.1 |
+| trim | 1 anchor at 1.8 V and 27 C (shared with osc at tt) and 1 check | 73.1 |
+| startup | 1 | 58.5 |
+| startup_late | 1, at ss_cold | 19.3 |
+| jitter | block runs | 4.8 |
+| vi, integ, track | decks that signoff runs itself, so no CPU time is written; from their files' times they took about 11 s, 106 s and 11 minutes of wall time in all | |
 | faults | the trim_segment_swap patch and the vi bench | 3 s of wall time |
+
+That is about 569 CPU-minutes in the command benches. The simulator's settings were tried as a
+way to cut it (`doc/failures.md`, "The sign-off run is longer than 60 minutes"): a 2 ns step
+limit saves 7%, and a looser truncation tolerance or device bypass breaks the counter or the
+frequency, so the run stays over 60 minutes until the starts or the phase logic shrink.
 
 Outside CI: drift (three starts at tt) and supply_code0 (two starts at ss_cold), with
 `signoff sim crossings/damclk_crossings.toml BENCH --corner C`.
