@@ -59,8 +59,8 @@ still creep, so those rows have no figure and the table gives the windows
 | trim_dnl (own row) | at most 0.5 LSB | 0.007 | 0.033 | 0.087 | yes |
 | track_lag (own row) | at most 0.1 mV | 0.016 | 0.040 | 0.005 | yes |
 | startup_vref_late (own row) | at most 80 cycles | | not settled (+0.074%) | | no |
-| supply_code0 (own row, outside CI) | -0.5 to 0.5 % | | not run since 72025dc | | no |
-| temp_drift (stretch, tt, outside CI) | -1 to 1 % | not run since 72025dc | | | no |
+| supply_code0 (own row, outside CI) | -0.5 to 0.5 % | | code 0 not settled (-0.068%), signoff sim run after the CI run | | no |
+| temp_drift (stretch, tt, outside CI) | -1 to 1 % | +2.07 at -20 C, -3.25 at 85 C, signoff sim run after the CI run | | | no |
 | model, logic, flow rows | | not built | | | no |
 
 A blank cell is a row that the specification or the project sets at fewer corners. The trim
