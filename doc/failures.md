@@ -478,6 +478,13 @@ so the frequency follows VG one for one (1 mV is 0.17%).
   without that step needs cx2 held at VG's own level, which only a connection to VG gives,
   and that brings back the slow loop during the span; an auto-zeroed integrator OTA would
   remove it, and is left for the OTA's drawn revision.
+  One attempt, on hand-run copies of the CI run's sample-3 deck (code 44) with the hold
+  switch MHOLD2 replaced by a resistor from cx2 to VG, so that the waiting capacitor tracks
+  VG's level through the span: with 800 kOhm (8 us against 10.2 pF) the windows read 0.962086
+  then 0.993292 MHz (+3.24%), with 3 MOhm 0.926044 then 0.979038 MHz (+5.72%), against
+  0.997046 then 0.998303 MHz (+0.126%) with the hold switch. Through the resistor the 10.2 pF
+  takes part in every correction that lasts longer than a few periods, so the loop is slow
+  in the span again, as before the join moved to the span's end. Not kept.
 - Fast codes: at ff_hot code 0 (1.96 MHz) the threshold sits at 0.404 V, on the 0.4 V floor
   of the integrator OTA's output, because the comparator's delay does not fall with the
   larger current as fast as the ramp's slope rises. There the OTA has little gain, VG moved
