@@ -13,7 +13,11 @@ foreach code $codes {
 circuit::run [lmap code $codes {string cat code_$code}]
 
 foreach code $codes {
-    if {[catch {circuit::settled code_$code} result]} {
+    # only the two-window check may leave a figure out; any other error fails the bench
+    if {[catch {circuit::settled code_$code} result options]} {
+        if {![string match "not settled:*" $result]} {
+            return -options $options $result
+        }
         puts "code $code: $result"
         continue
     }

@@ -31,7 +31,11 @@ the blocks (no block is drawn yet), from one run of `.ci/run` on a clean clone o
 run). It took 84.6 minutes on 8 cores and ended SIGNOFF OPEN: 11 of the 21 sign-off items of
 the spec check passed, and every item that failed is listed in `signoff/pending`. It is not a
 sign-off, and it is over the 60 minutes that the project allows (ci_time in the list). The
-commits after it change only the README, `doc/` and `signoff/pending`. Jitter figures are
+commits after it change the README, `doc/` and `signoff/pending`, and one line of
+`benches/trimrange.tcl`: the bench now leaves out only a figure whose start failed the
+two-window check and fails on any other error, where it had left out a figure on any error.
+No start of the CI run took that other path, so its figures are unchanged; the new path was
+run only on that run's saved vectors, with one record cut short. Jitter figures are
 estimates from .noise and kT/C terms.
 
 Every whole-circuit bench reads its frequency four periods after the fast-filter span and fails
@@ -59,8 +63,8 @@ still creep, so those rows have no figure and the table gives the windows
 | trim_dnl (own row) | at most 0.5 LSB | 0.007 | 0.033 | 0.087 | yes |
 | track_lag (own row) | at most 0.1 mV | 0.016 | 0.040 | 0.005 | yes |
 | startup_vref_late (own row) | at most 80 cycles | | not settled (+0.074%) | | no |
-| supply_code0 (own row, outside CI) | -0.5 to 0.5 % | | code 0 not settled (-0.068%), signoff sim run after the CI run | | no |
-| temp_drift (stretch, tt, outside CI) | -1 to 1 % | +2.07 at -20 C, -3.25 at 85 C, signoff sim run after the CI run | | | no |
+| supply_code0 (own row, outside CI) | -0.5 to 0.5 % | | code 0 not settled (-0.068%), schematic, signoff sim run of 2026-12-26 on the blocks of 82b4c85 | | no |
+| temp_drift (stretch, tt, outside CI) | -1 to 1 % | +2.07 at -20 C, -3.25 at 85 C, schematic, signoff sim run of 2026-12-26 on the blocks of 82b4c85 | | | no |
 | model, logic, flow rows | | not built | | | no |
 
 A blank cell is a row that the specification or the project sets at fewer corners. The trim
