@@ -31,7 +31,7 @@ the blocks (no block is drawn yet), from one run of `.ci/run` on a clean clone o
 run). It took 84.6 minutes on 8 cores and ended SIGNOFF OPEN: 11 of the 21 sign-off items of
 the spec check passed, and every item that failed is listed in `signoff/pending`. It is not a
 sign-off, and it is over the 60 minutes that the project allows (ci_time in the list). The
-commits after it change the README, `doc/` and `signoff/pending`, and one line of
+commits after it change the README, `doc/` and `signoff/pending`, and a few lines of
 `benches/trimrange.tcl`: the bench now leaves out only a figure whose start failed the
 two-window check and fails on any other error, where it had left out a figure on any error.
 No start of the CI run took that other path, so its figures are unchanged; the new path was
