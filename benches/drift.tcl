@@ -17,9 +17,14 @@ circuit::run $names
 
 set frequencies {}
 foreach name $names temperature $temperatures {
-    lassign [circuit::settled $name] freq difference
-    puts [format "freq_%s_mhz = %.6f" [string map {- m} $temperature] [expr {$freq / 1e6}]]
-    lappend frequencies $freq
+    set start [circuit::read_start $name]
+    if {[dict exists $start unsettled]} {
+        puts "$name: [dict get $start unsettled]"
+        puts "freq_pct: not measured, $name did not settle"
+        return
+    }
+    puts [format "freq_%s_mhz = %.6f" [string map {- m} $temperature] [expr {[dict get $start freq] / 1e6}]]
+    lappend frequencies [dict get $start freq]
 }
 
 lassign $frequencies f_room f_cold f_hot

@@ -28,15 +28,16 @@ Serious findings
        bypassed for the first 16 cycles by the counter in ``damclk_phase``, with the vi_ota
        tail boosted four times, and runs at a fifth of its resistance for the 16 cycles after
        that, so that the converter has settled before the whole filter comes in.
-     - ``startup`` at every corner: every node at 0 V, a 2 us supply ramp, EN high and low again
-       during the ramp, then high for good.
+     - ``osc`` at every corner (startup_cycles), whose own start has every node at 0 V, a 2 us
+       supply ramp, EN high and low again during the ramp, then high for good.
    * - R2
      - At ss_cold, 1.62 V and code 0 the pass gate falls below the vi_ota output floor.
      - Serious
      - The degeneration strings in ``damclk_trim_res`` follow the trim code, and the pass device
        is wide (W 480 um).
-     - ``vi`` prints the gate level and its margin at code 0 at every corner; ``trimrange`` at
-       codes 0 and 127 and ``supply`` at every corner.
+     - ``vi`` prints the gate level and its margin at code 0 at every corner; ``osc`` at codes
+       0 and 127 (range_up_pct, range_down_pct) and its supply steps (supply_shift_pct) at every
+       corner.
    * - R3
      - The gate filter passes the string-side noise and adds its own.
      - Serious
@@ -74,7 +75,7 @@ Minor findings
        or the virtual ground acts eight times more strongly than onto Ct.
      - Minor
      - Centred by the nominal code; the estimated wire loads are in ``damclk_ramp``.
-     - ``osc`` (rc_err_pct) and ``supply``.
+     - ``osc`` (rc_err_pct and supply_shift_pct).
    * - VREF supplies the Cs bottom-plate charge (about 0.5 uA average).
      - Minor
      - VREF is filtered inside ``damclk_vi_ota``, and every bench drives it through 10 kOhm.
@@ -163,13 +164,14 @@ a bench that runs in CI unless it says otherwise.
      - Degenerated wide lvt loads, a strong-inversion tail with a 2 to 3 kHz bias filter
        shorted while BYP is high, a CMOS inverter gain stage, about 4.4 uA.
      - ``cmp`` (delay_ns, noise_nv, vds_margin_mv, idd_ua at every corner, loaded by a
-       dfrbp_1), and ``osc`` (vth_margin_mv).
+       dfrbp_1), and ``osc`` (vo_margin_mv).
    * - D4
      - The Cs track switch lags the ramp at low supply, which is the supply row's miss.
      - Serious
      - Short lvt ramp-side switches, a two-stage RC gap after steer-off, bottom plate opened
        first, and the new Cs joined after the sample.
-     - ``track`` (own row track_lag, under 0.1 mV at every corner) and ``supply``.
+     - ``track`` (own row track_lag, under 0.1 mV at every corner) and ``osc``
+       (supply_shift_pct).
    * - D5
      - The trim search read frequencies that had not settled.
      - Serious
@@ -180,15 +182,16 @@ a bench that runs in CI unless it says otherwise.
      - The whole-circuit benches ran at one code and read before settling.
      - Serious
      - Every whole-circuit bench finds its corner's code from the string's operating point and
-       fails unless two windows twenty periods apart agree within 0.05%. ``supply`` runs at
-       each corner's code and, at ss_cold, at code 0. The starts met that check only once the
+       reads its frequency only once two windows agree (first twenty periods apart within
+       0.05%, now ten apart within 0.025%, run on until they do). ``osc`` steps the supply at
+       each corner's code, and ``supply_code0`` runs code 0 at ss_cold. The starts met that check only once the
        threshold loop settled within the fast-filter span: Cint stays at 1.8 pF and the
        threshold RC stays shorted until the span ends. The first window is read four periods
        after the span, where the filtered gate has caught up with the converter
        (``doc/failures.md``, "The frequency still moved after the fast-filter span").
-     - ``osc``, ``supply``, ``trimrange``, ``trim``, ``startup`` and ``startup_late`` in CI;
-       ``supply_code0`` (own row, ss_cold) and ``drift`` outside CI in
-       ``crossings/damclk_crossings.toml``; ``tests/measure.test`` (TWO WINDOWS).
+     - ``osc``, ``trim`` and ``startup_late`` in CI; ``supply_code0`` (own row, ss_cold) and
+       ``drift`` outside CI in ``crossings/damclk_crossings.toml``; ``tests/measure.test``
+       (RUN-ON WINDOWS).
    * - D7
      - One cascode bias serves the pass and the charging cascodes.
      - Minor
@@ -233,7 +236,8 @@ These came from the whole-circuit runs at the corners, not from a review. Each i
        Half a step is then 0.49% at the slow process's trim code: a 7-bit linear string cannot
        hold 0.4% there with the range that the corners need, and a law of equal relative steps
        is left for a revision of the plan.
-     - ``trimrange`` and ``trim`` at every corner; ``vi`` (trim_dnl).
+     - ``osc`` (range_up_pct, range_down_pct) and ``trim`` at every corner; ``vi``
+       (trim_dnl).
    * - T2
      - The frequency follows the virtual ground's level, which sits at the integrator OTA's
        offset; the last 10.2 pF of Cint waits with its VG side at VSS, so its join at the
@@ -249,9 +253,9 @@ These came from the whole-circuit runs at the corners, not from a review. Each i
      - At code 0 and ff_hot the threshold sits on the integrator OTA's 0.4 V output floor,
        because the comparator's delay does not fall as fast as the ramp's slope rises.
      - Serious
-     - Not fixed: code 0 does not settle at ss_cold and ff_hot, so ``trimrange`` gives no
-       figure there.
-     - ``trimrange``.
+     - Not fixed in the circuit. The margin is now read at VO against the floor found at each
+       corner (corners review, R4), and the search never tries code 0 at ff_hot.
+     - ``osc`` (vo_margin_code_0_mv, printed for the record).
 
 Review of the revised plan
 --------------------------
@@ -269,7 +273,8 @@ Review of the revised plan
      - A comparator delay near 200 ns takes the threshold below the integrator's range.
      - Serious
      - The comparator's band is set for about 135 ns at ss_cold.
-     - ``cmp`` (delay_ns) and ``osc`` (vth_margin_mv, the threshold against a 0.4 V floor).
+     - ``cmp`` (delay_ns) and ``osc`` (vo_margin_mv, VO against the floor that its own sweep
+       of the integrator OTA finds at that corner).
    * - E2
      - The comparator line leaves out tail noise acting on the delay.
      - Serious
@@ -287,13 +292,85 @@ Review of the revised plan
      - Serious
      - Minimum-width lvt switches sized by the gap; track and bottom-plate switches of equal
        size, so that their charges cancel with the bottom plate opened first.
-     - ``track`` and ``supply``.
+     - ``track`` and ``osc`` (supply_shift_pct).
    * - E5
      - CI cannot finish within 60 minutes as planned.
      - Serious
-     - No start is longer than about 100 us, each level, code or temperature is its own start
-       after the span, and starts of one bench run side by side. A start that several benches
-       need (the corner's code at its own supply) is simulated once a run, and
-       the trim bits of the fixture are sources rather than idle buffers. The run's time is in
-       the README.
-     - The CI run; its time is in the README.
+     - No start is longer than about 100 us, and the starts of one bench run side by side. The
+       trim bits of the fixture are sources rather than idle buffers. Since the corners review
+       (R5 below) every record runs on only until its windows agree, and the transients run
+       with KLU and a 2 ns step limit.
+     - The CI run; its time and each bench's CPU time are in the README.
+
+Review of the corners
+---------------------
+
+The corners' work was reviewed again on a clean CI run (R1 to R7 of that review, numbered
+apart from the plan's first review above).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 32 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R1
+     - Benches shared simulated starts through a cache that every bench could reach.
+     - Serious
+     - The cache is gone with its tests. The figures of one corner's starts (frequency,
+       rc_err, supply current, start-up cycles, supply shift, both trim ranges) are printed by
+       ``osc`` alone, and ``trim`` simulates its own anchor. The ``startup``, ``supply`` and
+       ``trimrange`` benches are gone.
+     - ``tests/circuit.test`` (RUNS: decks write only into their bench's own folder); the CI
+       run.
+   * - R2
+     - A capped or unsettled start voided every figure of its corner, and a seed that is set
+       but empty was read as a mismatch sample.
+     - Serious
+     - A stretch that does not settle leaves out only its own figures, with its windows
+       printed; the bench fails only when a simulation fails. A run is a sample only when
+       SIGNOFF_SEED is not empty.
+     - ``tests/circuit.test`` (MISMATCH SAMPLES: empty, set and absent seed); ``osc``.
+   * - R3
+     - The join of the last 10.2 pF of Cint steps VO by about 0.85 times the integrator
+       OTA's offset, and the slow loop takes it up over more periods than a fixed record.
+     - Serious
+     - The offset is not removed (that waits for a nulling port on the OTA). Every record runs
+       on, one period at a time, until two windows of two periods ten apart agree within
+       0.025%, capped 50 periods after the first reading (code 0 at ff_hot was still 0.032%
+       apart at 40).
+     - ``tests/measure.test`` (RUN-ON WINDOWS) and ``tests/circuit.test`` (READING WINDOWS);
+       ``osc`` with its eight samples, ``startup_late``.
+   * - R4
+     - The threshold margin read VTH against a fixed 0.4 V floor.
+     - Serious
+     - ``osc`` sweeps the integrator OTA alone, biased from the converter at the corner's code,
+       finds VO where its gain has fallen 6 dB from its peak, and prints the lowest VO of the
+       later window above it for every start. An own row holds 50 mV at the corner's own start.
+     - ``osc`` (vo_margin_mv, row vo_margin; vo_margin_code_0_mv and vo_margin_code_127_mv for
+       the record); ``tests/circuit.test`` (OUTPUT FLOOR).
+   * - R5
+     - The sign-off run did not fit CI on a slower machine.
+     - Serious
+     - Three changes measured side by side on one machine and taken (KLU, a 2 ns step limit, the
+       counter stopped after the span); the trim check's likely code run beside the anchor;
+       records that end once settled. A looser truncation tolerance, a 4 ns step limit, spans of
+       eight cycles and supply steps inside one start were tried and broke the counter or the
+       settling (``doc/failures.md``). Fewer switching stages in the phase logic's delays were
+       not tried.
+     - The CI run; ``circuit::count_check`` fails any start whose bypass counter did not count
+       16 and 16 clock edges.
+   * - R6
+     - Jitter at ff_hot is 174.8 ppm after three attempts.
+     - Serious
+     - Left for the revision after the whole specification is built.
+     - ``jitter``; listed in ``signoff/pending``.
+   * - R7
+     - No 7-bit linear law holds 0.4% with margin over the range that the corners need.
+     - Serious
+     - Left for the revision after the whole specification is built (a decoded geometric
+       string, trim_dnl step by step, a longer count window).
+     - ``trim`` and ``vi`` (trim_dnl); listed in ``signoff/pending``.

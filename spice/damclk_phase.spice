@@ -78,8 +78,10 @@ xtrackb d7 VSS VSS VDD VDD TRACK_B sky130_fd_sc_hd__inv_1
 xsteerb d4 d5 VSS VSS VDD VDD STEER_B sky130_fd_sc_hd__nor2_1
 
 * BYPASS COUNTER
-* sixteen clock periods after enable the gate filter comes in
-xc0 q c0n ENI VSS VSS VDD VDD c0 c0n sky130_fd_sc_hd__dfrbp_1
+* Sixteen clock periods after enable the gate filter comes in. The counter's clock stops once
+* the fast-filter span ends, since nothing reads the count after that.
+xcnt q done2n VSS VSS VDD VDD cnt sky130_fd_sc_hd__and2_1
+xc0 cnt c0n ENI VSS VSS VDD VDD c0 c0n sky130_fd_sc_hd__dfrbp_1
 xc1 c0n c1n ENI VSS VSS VDD VDD c1 c1n sky130_fd_sc_hd__dfrbp_1
 xc2 c1n c2n ENI VSS VSS VDD VDD c2 c2n sky130_fd_sc_hd__dfrbp_1
 xc3 c2n c3n ENI VSS VSS VDD VDD c3 c3n sky130_fd_sc_hd__dfrbp_1

@@ -5,6 +5,12 @@ namespace eval circuit {
     variable dir .
     variable vdd 1.8
     variable period 1e-6
+    # run-on windows: two periods each, ten apart, within 0.025%, the later one ending at most
+    # 50 periods after the first reading
+    variable count 2
+    variable gap 10
+    variable tolerance 0.00025
+    variable cap 50
 }
 source [file join $circuit::root tcl measure.tcl]
 
@@ -34,101 +40,6 @@ proc circuit::write {name text} {
     close $channel
 }
 
-# SHARED STARTS
-# The corner's code at the corner's own supply is the osc start, the trim anchor, the trimrange
-# reference and one supply level, and the string's sweep is the same in every bench. Each deck is
-# simulated once a run: it is keyed by its text, the text of every file it includes and the
-# ngspice version, the first bench to reach a key simulates it, and any other waits for its log
-# and vectors and copies them under its own names, beside a note of where they came from. The
-# keys live in the run's spec folder, which signoff empties at every run.
-proc circuit::key {name} {
-    variable dir
-    set channel [open [file join $dir $name.sp]]
-    set lines [lrange [split [read $channel] \n] 1 end]
-    close $channel
-    # comment lines are left out: signoff names the bench in a comment of the cells' netlist
-    set text [exec ngspice -v]
-    foreach line $lines {
-        if {[regexp {^\.include\s+(\S+)\s*$} $line -> path]} {
-            set channel [open $path]
-            foreach included [split [read $channel] \n] {
-                if {![string match {\**} $included]} {
-                    append text $included \n
-                }
-            }
-            close $channel
-        } elseif {![string match {\**} $line]} {
-            append text [string map [list "wrdata $name.txt" "wrdata start.txt"] $line] \n
-        }
-    }
-    set file [file join $dir $name.key]
-    set channel [open $file w]
-    puts -nonewline $channel $text
-    close $channel
-    return [lindex [exec sha256sum $file] 0]
-}
-
-proc circuit::shared {key} {
-    variable dir
-    return [file join [file dirname [file dirname $dir]] starts $key]
-}
-
-# Returns the names whose keys this bench now holds; the others are simulated elsewhere.
-proc circuit::claim {names} {
-    variable dir
-    variable keys
-    set own {}
-    foreach name $names {
-        set keys($name) [key $name]
-        set folder [shared $keys($name)]
-        file mkdir [file dirname $folder]
-        if {![catch {exec mkdir $folder}]} {
-            lappend own $name
-        }
-    }
-    return $own
-}
-
-proc circuit::publish {name outcome} {
-    variable dir
-    variable keys
-    set folder [shared $keys($name)]
-    foreach suffix {log txt} {
-        if {[file exists [file join $dir $name.$suffix]]} {
-            file copy -force [file join $dir $name.$suffix] [file join $folder start.$suffix]
-        }
-    }
-    set channel [open [file join $folder $outcome.part] w]
-    puts $channel [file join $dir $name]
-    close $channel
-    file rename -force [file join $folder $outcome.part] [file join $folder $outcome]
-}
-
-proc circuit::collect {name} {
-    variable dir
-    variable keys
-    set folder [shared $keys($name)]
-    while {![file exists [file join $folder done]] && ![file exists [file join $folder failed]]} {
-        after 2000
-    }
-    set outcome [expr {[file exists [file join $folder done]] ? "done" : "failed"}]
-    set channel [open [file join $folder $outcome]]
-    set source [string trim [read $channel]]
-    close $channel
-    if {$outcome eq "failed"} {
-        error "$name: the same deck failed in $source"
-    }
-    foreach suffix {log txt} {
-        if {[file exists [file join $folder start.$suffix]]} {
-            file copy -force [file join $folder start.$suffix] [file join $dir $name.$suffix]
-        }
-    }
-    set channel [open [file join $dir $name.shared] w]
-    puts $channel "$name.log and $name.txt are copies of [file tail $source].log and\
-        [file tail $source].txt in [file dirname $source], simulated from the same deck"
-    close $channel
-}
-
 proc circuit::check {name} {
     variable dir
     set channel [open [file join $dir $name.log]]
@@ -145,31 +56,15 @@ proc circuit::check {name} {
 
 proc circuit::run {names} {
     variable dir
-    set own [claim $names]
-    if {[llength $own]} {
-        # the CPU time of the starts run here goes into NAME.cpu, for the README's bench times
-        set script {cd "$1" && cpu="$2.cpu" && shift && for name in "$@"; do
-            ngspice -b "$name.sp" > "$name.log" 2>&1 & done; wait; times > "$cpu"}
-        set status [catch {exec sh -c $script sh $dir {*}$own} message]
-        foreach name $own {
-            if {$status || [catch {check $name}]} {
-                publish $name failed
-            } else {
-                publish $name done
-            }
-        }
-        if {$status} {
-            error "ngspice failed on $own: $message"
-        }
+    # The CPU time of the starts goes into NAME.cpu, for the README's bench times. Standard
+    # output is line-buffered, so that ngspice's notes on the other stream cannot land inside
+    # an echoed figure.
+    set script {cd "$1" && cpu="$2.cpu" && shift && for name in "$@"; do
+        stdbuf -oL ngspice -b "$name.sp" > "$name.log" 2>&1 & done; wait; times > "$cpu"}
+    if {[catch {exec sh -c $script sh $dir {*}$names} message]} {
+        error "ngspice failed on $names: $message"
     }
-    set logs {}
-    foreach name $names {
-        if {$name ni $own} {
-            collect $name
-        }
-        lappend logs [check $name]
-    }
-    return $logs
+    return [lmap name $names {check $name}]
 }
 
 proc circuit::simulate {name text} {
@@ -262,21 +157,22 @@ proc circuit::rc {law code} {
 
 # WHOLE CIRCUIT
 # One start of the macro in its fixture. Settings may give the supply, VREF and EN sources as
-# PWL texts, uic for a start from 0 V, the level at which FAST is read, control lines to put
-# before the transient (alter, option temp). The record ends a given number of periods after the fast-filter span, the period taken
-# from the span itself (sixteen periods), and never later than $limit. Reading gives the times,
-# CLK, the supply current, the threshold and FAST.
+# PWL texts, uic for a start from 0 V, the time of EN's last rise (FAST is read only after it,
+# since the logic may glitch while the supply ramps), the level at which FAST and CLK are read
+# and control lines to put before the transient (alter, option temp). The record never runs past
+# $limit.
 proc circuit::prepare {name code limit {settings {}}} {
     variable root
     variable vdd
     set settings [dict merge [list supply "{vdd}" vref 0.6 en "pwl(0 0 20n 0 22n {vdd})" \
-        uic "" before "" half [expr {$vdd / 2}] periods 28.5] $settings]
+        uic "" before "" half [expr {$vdd / 2}] enable 0] $settings]
     dict with settings {}
     write $name "
 .include [file join $root spice damclk_phase.spice]
 .include [file join $root spice damclk.spice]
 .include [file join $root benches fixture.spice]
 .param code=$code
+.options klu
 
 Vdd vdd 0 $supply
 Vdrv vdrv 0 $supply
@@ -287,45 +183,85 @@ xfix vdd vdrv vref en_src clk damclk_fixture
 
 .control
 $before
-* The first stop is entry 1 and the four saved vectors are entries 2 to 5, which delete counts.
-stop when v(xfix.xdut.fast) > $half
-save v(clk) i(vdd) v(xfix.xdut.vth) v(xfix.xdut.fast)
-tran 1n $limit 0 1n $uic
-let t_fast = time\[length(time) - 1\]
+* Stop 1 and the five saves are entries 1 to 6, the bypass's end is stop 7, the span's end
+* stop 8, and every stop of the run-on reading after them takes the next number.
+stop when time > [expr {$enable + 1e-9}]
+save v(clk) i(vdd) v(xfix.xdut.vth) v(xfix.xdut.fast) v(xfix.xdut.vo)
+tran 2n $limit 0 2n $uic
 delete 1
+stop when v(xfix.xdut.fast) > $half
+resume
+let t_fast = time\[length(time) - 1\]
+delete 7
 stop when v(xfix.xdut.fast) < $half
 resume
 let t_span = time\[length(time) - 1\]
-let t_end = t_span + $periods*(t_span - t_fast)/16
-delete 6
-stop when time > \$&t_end
-resume
-wrdata $name.txt v(clk) i(vdd) v(xfix.xdut.vth) v(xfix.xdut.fast)
+let period = (t_span - t_fast)/16
+delete 8
+let number = 9
+[run_on t_span $half $limit]
+wrdata $name.txt v(clk) i(vdd) v(xfix.xdut.vth) v(xfix.xdut.fast) v(xfix.xdut.vo)
 .endc
 .end
 "
 }
 
+# RUN-ON READING
+# The first reading starts on the fifth edge after the time in $from. The record runs on one
+# period at a time until two windows of $count periods, $gap apart, agree, or the later window
+# ends $cap periods after the first reading. The bench reads the windows again from the vectors,
+# with a tolerance a little looser than the 0.02% here, so that the record is never short.
+proc circuit::run_on {from half limit} {
+    variable count
+    variable gap
+    variable cap
+    set later_at [expr {$gap + $count}]
+    return "
+let start = 5
+let cap_edge = start + $cap
+let tries = 0
+let t_next = $from + (start + $later_at + 1.5)*period
+stop when time > \$&t_next
+resume
+while tries < [expr {$cap + 20}]
+  let tries = tries + 1
+  if time\[length(time) - 1\] > [expr {0.999 * $limit}]
+    echo the record reached its limit
+    break
+  end
+  let early_at = start + $count
+  let later_from = start + $gap
+  let later_at = start + $later_at
+  let e_start = -1
+  let e_early = -1
+  let e_from = -1
+  let e_later = -1
+  meas tran e_start when v(clk)=$half rise=\$&start td=\$&$from
+  meas tran e_early when v(clk)=$half rise=\$&early_at td=\$&$from
+  meas tran e_from when v(clk)=$half rise=\$&later_from td=\$&$from
+  meas tran e_later when v(clk)=$half rise=\$&later_at td=\$&$from
+  let t_next = time\[length(time) - 1\] + period
+  if e_start > 0 & e_early > e_start & e_from > e_early & e_later > e_from
+    let difference = (e_early - e_start)/(e_later - e_from) - 1
+    if abs(difference) < 0.0002
+      break
+    end
+    if later_at >= cap_edge
+      break
+    end
+    let start = start + 1
+    let t_next = e_later + 1.5*period
+  end
+  delete \$&number
+  let number = number + 1
+  stop when time > \$&t_next
+  resume
+end"
+}
+
 proc circuit::vectors {name} {
     variable dir
-    return [measure::read_vectors [file join $dir $name.txt] 4]
-}
-
-proc circuit::start {name code record {settings {}}} {
-    prepare $name $code $record $settings
-    run [list $name]
-    return [vectors $name]
-}
-
-# Rising CLK edges and the end of the fast-filter span, where reading may begin.
-proc circuit::edges {times clk fast} {
-    set high [lindex [lsort -real $clk] end]
-    set edges [measure::crossings $times $clk [expr {$high / 2}] rise]
-    set span [measure::crossings $times $fast [expr {$high / 2}] fall]
-    if {[llength $span] == 0} {
-        error "the fast-filter span never ends in the record"
-    }
-    return [list $edges [lindex $span 0]]
+    return [measure::read_vectors [file join $dir $name.txt] 5]
 }
 
 # Reading starts four periods after the end of the fast-filter span, where the filtered gate has
@@ -342,27 +278,172 @@ proc circuit::reading {edges from} {
     return $start
 }
 
-# Frequency in two windows of two periods twenty periods apart that must agree within 0.05%.
-# Returns the frequency and the windows' difference.
+# The run-on frequency after the span: the later window's frequency, the windows' difference
+# and the periods that the windows slid before they agreed.
 proc circuit::frequency {edges from} {
-    return [measure::settled_frequency $edges [reading $edges $from] 2 20 0.0005]
+    variable count
+    variable gap
+    variable tolerance
+    variable cap
+    return [measure::run_on_frequency $edges [reading $edges $from] $count $gap $tolerance $cap]
 }
 
-# A start's settled frequency and its windows' difference, read from its vectors.
-proc circuit::settled {name} {
-    lassign [vectors $name] times clk current vth fast
-    lassign [edges $times $clk $fast] edges span
-    return [frequency $edges $span]
+# the start and end of the later window once the windows agree
+proc circuit::later_window {edges from slide} {
+    variable count
+    variable gap
+    set first [expr {[lsearch -sorted -real $edges [reading $edges $from]] + $slide + $gap}]
+    return [list [lindex $edges $first] [lindex $edges [expr {$first + $count}]]]
 }
 
-# the start and end of the second window
-proc circuit::later_window {edges from} {
-    set first [lsearch -sorted -real $edges [reading $edges $from]]
-    return [list [lindex $edges [expr {$first + 20}]] [lindex $edges [expr {$first + 22}]]]
+# One start read after its span: a dict with its frequency, windows' difference and slide, the
+# later window's mean supply current and lowest VO, and the edges for start-up counts. A start
+# that fails the run-on reading gives its reason under "unsettled" and no frequency. CLK and FAST
+# are read at half of $level (the corner's supply unless given), and only after $enable.
+proc circuit::read_start {name {level ""} {enable 0}} {
+    variable vdd
+    if {$level eq ""} {
+        set level $vdd
+    }
+    lassign [vectors $name] times clk current vth fast vo
+    set half [expr {$level / 2.0}]
+    set rise [after $enable [measure::crossings $times $fast $half rise]]
+    set span [after $enable [measure::crossings $times $fast $half fall]]
+    if {[llength $rise] == 0 || [llength $span] == 0} {
+        error "$name: the bypass or the fast-filter span never ends in the record"
+    }
+    set edges [after $enable [measure::crossings $times $clk $half rise]]
+    count_check $name $edges [lindex $rise 0] [lindex $span 0]
+    set from [lindex $span 0]
+    set result [dict create edges $edges from $from level $level]
+    if {[catch {frequency $edges $from} reading options]} {
+        if {![string match "not settled:*" $reading] && ![string match "record too short:*" $reading]} {
+            return -options $options $reading
+        }
+        return [dict set result unsettled $reading]
+    }
+    lassign $reading freq difference slide
+    lassign [later_window $edges $from $slide] t0 t1
+    set low Inf
+    foreach t $times v $vo {
+        if {$t >= $t0 && $t <= $t1 && $v < $low} {
+            set low $v
+        }
+    }
+    dict set result freq $freq
+    dict set result difference $difference
+    dict set result slide $slide
+    dict set result idd [expr {-[measure::mean_over $times $current $t0 $t1]}]
+    dict set result vo_low $low
+    return $result
 }
 
-# The longest record allowed: the span, both windows and the start at a period 30% longer than
+proc circuit::after {time values} {
+    return [lmap value $values {
+        if {$value <= $time} continue
+        set value
+    }]
+}
+
+# The bypass and the fast-filter span each last sixteen clock periods. A simulator step too
+# long for the logic shows first as a miscount, and the start is then not a valid run.
+proc circuit::count_check {name edges rise fall} {
+    set bypass 0
+    set span 0
+    foreach edge $edges {
+        if {$edge < $rise} {
+            incr bypass
+        } elseif {$edge < $fall} {
+            incr span
+        }
+    }
+    if {$bypass != 16 || $span != 16} {
+        error "$name: the bypass counter gave $bypass and $span clock edges, not 16 and 16"
+    }
+}
+
+# The longest record allowed: the span and the capped run-on reading at a period 30% longer than
 # the law's 2RC, and 8 us of waiting for the comparator's bias.
 proc circuit::record {law code} {
-    return [expr {62 * [rc $law $code] * 1.3 + 8e-6}]
+    variable cap
+    return [expr {(32 + 5 + $cap + 2) * [rc $law $code] * 1.3 + 8e-6}]
+}
+
+# A mismatch sample is a run with a seed; signoff sets SIGNOFF_SEED empty in a plain run.
+proc circuit::sample {} {
+    global env
+    return [expr {[info exists env(SIGNOFF_SEED)] && [string trim $env(SIGNOFF_SEED)] ne ""}]
+}
+
+# OUTPUT FLOOR
+# The integrator OTA alone, biased from the converter at the given code, with VO held at each
+# level by a DC loop through a level shift and a large inductor. Returns the lowest VO below
+# the gain's peak where the open-loop gain is still within 6 dB of that peak.
+proc circuit::vo_floor {code} {
+    set bits {}
+    for {set bit 0} {$bit < 7} {incr bit} {
+        set low [expr {1 << $bit}]
+        set high [expr {2 << $bit}]
+        append bits "Bt$bit t$bit 0 v = {vdd}*(floor($code/$low) - 2*floor($code/$high))\n"
+        append bits "Btb$bit tb$bit 0 v = {vdd} - v(t$bit)\n"
+    }
+    set levels {}
+    for {set step 0} {$step <= 50} {incr step} {
+        lappend levels [format %.3f [expr {0.2 + 0.02 * $step}]]
+    }
+    set output [simulate floor "
+Vdd vdd 0 {vdd}
+$bits
+Vref vref_src 0 0.6
+Rref vref_src vref 10k
+Veni eni 0 {vdd}
+xstring vdd 0 str degp dego t0 t1 t2 t3 t4 t5 t6 tb0 tb1 tb2 tb3 tb4 tb5 tb6 damclk_trim_res
+xviota vdd 0 vref str gate ib_vi damclk_vi_ota
+xmirror vdd 0 eni 0 0 gate str degp dego ichg ib_vi ib_cmp ib_int vref vok 0 damclk_vi_mirror
+Vramp ramp 0 0.6
+Rsteer ichg ramp 5k
+Vcmp ib_cmp 0 0.5
+
+* VG is held at AC by Cg, so the AC source sees the open loop
+xiota vdd 0 0 inn vo ib_int damclk_integ_ota
+Vbreak inn vg dc 0 ac 1
+Cg vg 0 1u
+Vshift vo vo_shift 0.5
+Lhold vo_shift vg 1e12
+.control
+foreach level $levels
+  alter vshift dc = \$level
+  ac lin 1 10 10
+  let gain = db(-v(vo)/v(inn))
+  echo level \$level gain \$&gain
+  destroy
+end
+.endc
+.end
+"]
+    set levels {}
+    set gains {}
+    foreach {-> level gain} [regexp -all -line -inline {^level (\S+) gain (\S+)\s*$} $output] {
+        lappend levels [measure::number $level "floor level"]
+        lappend gains [measure::number $gain "gain at $level V"]
+    }
+    if {[llength $levels] != 51} {
+        error "floor sweep gave [llength $levels] levels, not 51"
+    }
+    return [gain_floor $levels $gains 6.0]
+}
+
+# the level below the peak where the gain first falls $drop dB under it, interpolated
+proc circuit::gain_floor {levels gains drop} {
+    set best [lsearch -exact -real $gains [tcl::mathfunc::max {*}$gains]]
+    set limit [expr {[lindex $gains $best] - $drop}]
+    for {set index $best} {$index > 0} {incr index -1} {
+        set upper [lindex $gains $index]
+        set lower [lindex $gains [expr {$index - 1}]]
+        if {$lower < $limit} {
+            return [measure::interpolate $lower [lindex $levels [expr {$index - 1}]] \
+                        $upper [lindex $levels $index] $limit]
+        }
+    }
+    error "the gain stays within $drop dB of its peak down to [lindex $levels 0] V"
 }

@@ -224,15 +224,16 @@ proc measure::final_period {periods {block 8} {still 0.0002} {bound 0.0005}} {
     return [list [expr {$last + $rest}] [expr {abs($rest) / $last}]]
 }
 
-# Frequency in two windows of $count periods, the first from the first edge after $from and the
-# second $gap periods later. Returns the later window's frequency and the relative difference;
-# windows that differ by more than $tolerance are an unsettled record and an error.
-proc measure::settled_frequency {edges from count gap tolerance} {
+# Run-on reading: the window pair slides one period at a time from the first edge after $from
+# until its two windows of $count periods, $gap periods apart, agree within $tolerance, and the
+# later window may end no more than $cap periods after that first edge. Returns the later
+# window's frequency, the relative difference and how many periods the pair slid.
+proc measure::run_on_frequency {edges from count gap tolerance cap} {
     set edges [numbers $edges edges 2]
     increasing $edges edges
     set from [number $from "window start"]
     set tolerance [number $tolerance tolerance]
-    foreach {value name} [list $count count $gap gap] {
+    foreach {value name} [list $count count $gap gap $cap cap] {
         if {![string is integer -strict $value] || $value < 1} {
             error "$name must be a positive integer, got \"$value\""
         }
@@ -240,22 +241,32 @@ proc measure::settled_frequency {edges from count gap tolerance} {
     if {$gap < $count} {
         error "windows overlap: gap $gap is less than count $count"
     }
+    if {$cap < $gap + $count} {
+        error "cap $cap is shorter than one window pair ([expr {$gap + $count}] periods)"
+    }
     set first [lsearch -real -sorted -bisect $edges $from]
     if {$first < 0 || [lindex $edges $first] < $from} {
         incr first
     }
-    set last [expr {$first + $gap + $count}]
-    if {$last >= [llength $edges]} {
-        error "record too short: [expr {[llength $edges] - $first}] edges after $from, need [expr {$gap + $count + 1}]"
+    set slide 0
+    while 1 {
+        set start [expr {$first + $slide}]
+        set last [expr {$start + $gap + $count}]
+        if {$last >= [llength $edges]} {
+            error "record too short: [expr {[llength $edges] - $first}] edges after $from, the windows had slid $slide periods"
+        }
+        set early [expr {$count / ([lindex $edges [expr {$start + $count}]] - [lindex $edges $start])}]
+        set later [expr {$count / ([lindex $edges $last] - [lindex $edges [expr {$start + $gap}]])}]
+        set difference [expr {$later / $early - 1}]
+        if {abs($difference) <= $tolerance} {
+            return [list $later $difference $slide]
+        }
+        if {$last - $first >= $cap} {
+            error [format "not settled: windows %d periods apart still differ by %.4f%% at the cap, %d periods after the first reading (%.6f then %.6f MHz)" \
+                       $gap [expr {$difference * 100}] $cap [expr {$early / 1e6}] [expr {$later / 1e6}]]
+        }
+        incr slide
     }
-    set early [expr {$count / ([lindex $edges [expr {$first + $count}]] - [lindex $edges $first])}]
-    set later [expr {$count / ([lindex $edges $last] - [lindex $edges [expr {$first + $gap}]])}]
-    set difference [expr {$later / $early - 1}]
-    if {abs($difference) > $tolerance} {
-        error [format "not settled: windows %d periods apart differ by %.4f%% (%.6f then %.6f MHz)" \
-                   $gap [expr {$difference * 100}] [expr {$early / 1e6}] [expr {$later / 1e6}]]
-    }
-    return [list $later $difference]
 }
 
 # AVERAGES

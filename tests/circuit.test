@@ -43,112 +43,128 @@ proc tau_is {log seconds} {
     expr {abs($value - $seconds) < 0.01 * $seconds}
 }
 
-test shared-1 {a deck run by two benches is simulated once, and the second copies it} -setup {
-    set root [tcltest::makeDirectory shared1]
-} -body {
-    bench_folder $root first
-    write_deck alpha [rc_deck alpha 1n]
-    circuit::run alpha
-    set second [bench_folder $root second]
-    write_deck beta [rc_deck beta 1n]
-    set log [lindex [circuit::run beta] 0]
-    list [tau_is $log 1e-6] [file exists [file join $second beta.txt]] \
-        [file exists [file join $second beta.shared]] \
-        [llength [glob -directory [file join $root spec starts] *]]
-} -cleanup {
-    tcltest::removeDirectory shared1
-} -result {1 1 1 1}
+# RUNS
 
-test shared-5 {included files that differ only in comments share a start} -setup {
-    set root [tcltest::makeDirectory shared5]
-    set first_cells [tcltest::makeFile "* The cells of bench first\n.option reltol=1e-3\n" cells5a.spice]
-    set second_cells [tcltest::makeFile "* The cells of bench second\n.option reltol=1e-3\n" cells5b.spice]
+test run-1 {decks run side by side each give their own log in the bench's folder} -setup {
+    set root [tcltest::makeDirectory run1]
 } -body {
-    bench_folder $root first
-    write_deck alpha [string map [list $::env(SIGNOFF_HEADER) $first_cells] [rc_deck alpha 1n]]
-    bench_folder $root second
-    write_deck beta [string map [list $::env(SIGNOFF_HEADER) $second_cells] [rc_deck beta 1n]]
-    set circuit::dir [file join $root spec second tt]
-    set second_key [circuit::key beta]
-    set circuit::dir [file join $root spec first tt]
-    expr {[circuit::key alpha] eq $second_key}
-} -cleanup {
-    tcltest::removeDirectory shared5
-    tcltest::removeFile cells5a.spice
-    tcltest::removeFile cells5b.spice
-} -result 1
-
-test shared-2 {decks that differ in one value are two starts} -setup {
-    set root [tcltest::makeDirectory shared2]
-} -body {
-    bench_folder $root first
+    set folder [bench_folder $root first]
     write_deck alpha [rc_deck alpha 1n]
     write_deck gamma [rc_deck gamma 2n]
     set logs [circuit::run {alpha gamma}]
     list [tau_is [lindex $logs 0] 1e-6] [tau_is [lindex $logs 1] 2e-6] \
-        [llength [glob -directory [file join $root spec starts] *]] \
-        [file exists [file join $circuit::dir gamma.shared]]
+        [file exists [file join $folder gamma.txt]] [file exists [file join $folder alpha.cpu]] \
+        [llength [glob -nocomplain -directory $root *]]
 } -cleanup {
-    tcltest::removeDirectory shared2
-} -result {1 1 2 0}
+    tcltest::removeDirectory run1
+} -result {1 1 1 1 1}
 
-test shared-3 {a bench waiting for a deck that failed elsewhere fails too} -setup {
-    set root [tcltest::makeDirectory shared3]
+test run-2 {a deck that fails fails the run} -setup {
+    set root [tcltest::makeDirectory run2]
 } -body {
     bench_folder $root first
     write_deck bad "* bad\n.include $::env(SIGNOFF_HEADER)\nR1 a 0 1k\n.control\nnosuchcommand\n.endc\n.end"
-    set first [catch {circuit::run bad} message]
-    bench_folder $root second
-    write_deck bad2 "* bad2\n.include $::env(SIGNOFF_HEADER)\nR1 a 0 1k\n.control\nnosuchcommand\n.endc\n.end"
-    set second [catch {circuit::run bad2} message2]
-    list $first $second [string match "*failed in*" $message2]
+    catch {circuit::run bad} message
+    set message
 } -cleanup {
-    tcltest::removeDirectory shared3
-} -result {1 1 1}
+    tcltest::removeDirectory run2
+} -match glob -result {bad: *}
 
-test shared-4 {a changed included file makes a new key} -setup {
-    set root [tcltest::makeDirectory shared4]
-    set header [tcltest::makeFile "* header\n.option reltol=1e-3\n" header4.spice]
-} -body {
-    bench_folder $root first
-    set deck [string map [list $::env(SIGNOFF_HEADER) $header] [rc_deck alpha 1n]]
-    write_deck alpha $deck
-    set before [circuit::key alpha]
-    tcltest::makeFile "* header\n.option reltol=2e-3\n" header4.spice
-    expr {$before ne [circuit::key alpha]}
+# MISMATCH SAMPLES
+
+test sample-1 {an empty seed is a plain run} -body {
+    set ::env(SIGNOFF_SEED) ""
+    circuit::sample
 } -cleanup {
-    tcltest::removeDirectory shared4
-    tcltest::removeFile header4.spice
+    unset -nocomplain ::env(SIGNOFF_SEED)
+} -result 0
+
+test sample-2 {a seed makes a mismatch sample} -body {
+    set ::env(SIGNOFF_SEED) 3
+    circuit::sample
+} -cleanup {
+    unset -nocomplain ::env(SIGNOFF_SEED)
 } -result 1
+
+test sample-3 {no seed at all is a plain run} -body {
+    unset -nocomplain ::env(SIGNOFF_SEED)
+    circuit::sample
+} -result 0
+
+# OUTPUT FLOOR
+
+test floor-1 {the floor lies where the gain falls 6 dB under its peak, below the peak} -body {
+    format %.4f [circuit::gain_floor {0.2 0.3 0.4 0.5 0.6 0.7} {50 62 68 70 71 66} 6.0]
+} -result 0.3500
+
+test floor-2 {a fall above the peak does not count} -body {
+    format %.4f [circuit::gain_floor {0.2 0.3 0.4 0.5 0.6 0.7} {55 66 70 71 60 40} 6.0]
+} -result 0.2909
+
+test floor-error-1 {a gain that never falls 6 dB has no floor} -body {
+    circuit::gain_floor {0.2 0.3 0.4} {68 69 70} 6.0
+} -returnCodes error -result {the gain stays within 6.0 dB of its peak down to 0.2 V}
 
 # READING WINDOWS
 
-test reading-1 {reading starts at the fifth edge after the span} -body {
+test reading-1 {reading starts at the fifth edge after the span, the later window ten periods on} -body {
     set edges {}
     for {set i 0} {$i < 40} {incr i} {
         lappend edges [expr {$i * 1e-6}]
     }
-    set window [lmap time [circuit::later_window $edges 10.5e-6] {format %.3g $time}]
+    set window [lmap time [circuit::later_window $edges 10.5e-6 3] {format %.3g $time}]
     list [format %.3g [circuit::reading $edges 10.5e-6]] $window
-} -result {1.5e-05 {3.5e-05 3.7e-05}}
+} -result {1.5e-05 {2.8e-05 3e-05}}
 
-test reading-2 {a record that ends before the second window fails} -body {
+test reading-2 {a record that ends before the later window fails} -body {
     set edges {}
-    for {set i 0} {$i < 36} {incr i} {
+    for {set i 0} {$i < 26} {incr i} {
         lappend edges [expr {$i * 1e-6}]
     }
     circuit::frequency $edges 10.5e-6
 } -returnCodes error -match glob -result {record too short*}
 
-test reading-3 {a creep that ends within the first four periods is read as settled} -body {
+test reading-3 {a creep that ends within the first four periods is read as settled at once} -body {
     set edges {}
     set time 0
-    for {set i 0} {$i < 50} {incr i} {
+    for {set i 0} {$i < 40} {incr i} {
         lappend edges $time
         set time [expr {$time + ($i < 14 ? 1.01e-6 : 1e-6)}]
     }
-    lassign [circuit::frequency $edges 10.5e-6] freq difference
-    format "%.0f %.6f" $freq $difference
-} -result {1000000 0.000000}
+    lassign [circuit::frequency $edges 10.5e-6] freq difference slide
+    format "%.0f %.6f %d" $freq [expr {abs($difference)}] $slide
+} -result {1000000 0.000000 0}
+
+test reading-4 {the cap is fifty periods after the first reading} -body {
+    set edges {}
+    set time 0
+    for {set i 0} {$i < 110} {incr i} {
+        lappend edges $time
+        set time [expr {$time + 1e-6 * (1 + 1e-4 * $i)}]
+    }
+    circuit::frequency $edges 10.5e-6
+} -returnCodes error -match glob -result {not settled: *at the cap, 50 periods after the first reading*}
+
+# BYPASS COUNT
+
+proc clock_edges {count} {
+    set edges {}
+    for {set i 1} {$i <= $count} {incr i} {
+        lappend edges [expr {$i * 1e-6}]
+    }
+    return $edges
+}
+
+test count-1 {sixteen edges in the bypass and sixteen in the span pass} -body {
+    circuit::count_check own [clock_edges 50] 16.5e-6 32.5e-6
+} -result {}
+
+test count-error-1 {a bypass one edge short fails} -body {
+    circuit::count_check own [clock_edges 50] 15.5e-6 32.5e-6
+} -returnCodes error -result {own: the bypass counter gave 15 and 17 clock edges, not 16 and 16}
+
+test count-error-2 {a span one edge long fails} -body {
+    circuit::count_check own [clock_edges 50] 16.5e-6 33.5e-6
+} -returnCodes error -result {own: the bypass counter gave 16 and 17 clock edges, not 16 and 16}
 
 cleanupTests

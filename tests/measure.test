@@ -290,36 +290,57 @@ test settle-error-1 {record too short for the tail} -body {
     measure::settle_cycles [edges_from 1e-6 [scaled 8 1.0]] 0 0.01
 } -returnCodes error -result {record too short: 8 periods after enable, need 9}
 
-# TWO WINDOWS
+# RUN-ON WINDOWS
 
-test windows-1 {a steady clock: the later window and no difference} -body {
-    lassign [measure::settled_frequency [edges_from 0 [scaled 40 1.0]] 2e-6 4 20 5e-4] f d
-    list [close_to $f 1e6 1e-9] [expr {abs($d) < 1e-12}]
-} -result {ok 1}
+test runon-1 {a steady clock: the later window, no difference, no slide} -body {
+    lassign [measure::run_on_frequency [edges_from 0 [scaled 40 1.0]] 2e-6 2 10 2.5e-4 40] f d slide
+    list [close_to $f 1e6 1e-9] [expr {abs($d) < 1e-12}] $slide
+} -result {ok 1 0}
 
-test windows-2 {a creep of 0.02 percent between the windows passes} -body {
-    set edges [edges_from 0 [concat [scaled 20 1.0] [scaled 10 0.9998]]]
-    lassign [measure::settled_frequency $edges 0 4 20 5e-4] f d
-    list [close_to $f [expr {1e6 / 0.9998}] 1e-9] [close_to $d [expr {1 / 0.9998 - 1}] 1e-6]
-} -result {ok ok}
+test runon-2 {a creep of 0.02 percent between the windows passes at once} -body {
+    set edges [edges_from 0 [concat [scaled 10 1.0] [scaled 10 0.9998]]]
+    lassign [measure::run_on_frequency $edges 0 2 10 2.5e-4 40] f d slide
+    list [close_to $f [expr {1e6 / 0.9998}] 1e-9] [close_to $d [expr {1 / 0.9998 - 1}] 1e-6] $slide
+} -result {ok ok 0}
 
-test windows-3 {the first window starts at the first edge after the given time} -body {
+test runon-3 {a step of 0.1 percent is run on until both windows lie after it} -body {
+    set edges [edges_from 0 [concat [scaled 5 1.0] [scaled 30 1.001]]]
+    lassign [measure::run_on_frequency $edges 0 2 10 2.5e-4 40] f d slide
+    list [close_to $f [expr {1e6 / 1.001}] 1e-9] $slide
+} -result {ok 5}
+
+test runon-4 {a fall is run on as a rise is} -body {
+    set edges [edges_from 0 [concat [scaled 5 1.0] [scaled 30 0.999]]]
+    lassign [measure::run_on_frequency $edges 0 2 10 2.5e-4 40] f d slide
+    list [close_to $f [expr {1e6 / 0.999}] 1e-9] $slide
+} -result {ok 5}
+
+test runon-5 {the first window starts at the first edge after the given time} -body {
     set edges [edges_from 0 [concat [scaled 3 2.0] [scaled 30 1.0]]]
-    close_to [lindex [measure::settled_frequency $edges 5.5e-6 4 20 5e-4] 0] 1e6 1e-9
-} -result ok
+    lassign [measure::run_on_frequency $edges 5.5e-6 2 10 2.5e-4 40] f d slide
+    list [close_to $f 1e6 1e-9] $slide
+} -result {ok 0}
 
-test windows-error-1 {a creep of 0.1 percent fails} -body {
-    set edges [edges_from 0 [concat [scaled 20 1.0] [scaled 10 1.001]]]
-    measure::settled_frequency $edges 0 4 20 5e-4
-} -returnCodes error -result {not settled: windows 20 periods apart differ by -0.0999% (1.000000 then 0.999001 MHz)}
+test runon-error-1 {a creep that lasts to the cap fails with its windows} -body {
+    set periods {}
+    for {set i 0} {$i < 60} {incr i} {
+        lappend periods [expr {1e-6 * (1 + 1e-4 * $i)}]
+    }
+    measure::run_on_frequency [edges_from 0 $periods] 0 2 10 2.5e-4 20
+} -returnCodes error -match glob -result {not settled: windows 10 periods apart still differ by -0.0998% at the cap, 20 periods after the first reading*}
 
-test windows-error-2 {a record that ends inside the second window} -body {
-    measure::settled_frequency [edges_from 0 [scaled 25 1.0]] 2e-6 4 20 5e-4
-} -returnCodes error -result {record too short: 24 edges after 2e-6, need 25}
+test runon-error-2 {a record that ends before the windows agree} -body {
+    set edges [edges_from 0 [concat [scaled 5 1.0] [scaled 10 1.001]]]
+    measure::run_on_frequency $edges 0 2 10 2.5e-4 40
+} -returnCodes error -result {record too short: 16 edges after 0.0, the windows had slid 4 periods}
 
-test windows-error-3 {overlapping windows are refused} -body {
-    measure::settled_frequency [edges_from 0 [scaled 40 1.0]] 0 4 2 5e-4
+test runon-error-3 {overlapping windows are refused} -body {
+    measure::run_on_frequency [edges_from 0 [scaled 40 1.0]] 0 4 2 5e-4 40
 } -returnCodes error -result {windows overlap: gap 2 is less than count 4}
+
+test runon-error-4 {a cap shorter than the window pair is refused} -body {
+    measure::run_on_frequency [edges_from 0 [scaled 40 1.0]] 0 2 10 5e-4 11
+} -returnCodes error -result {cap 11 is shorter than one window pair (12 periods)}
 
 test settle-error-2 {alternating periods never settle} -body {
     set periods {}

@@ -81,45 +81,26 @@ way are in `doc/failures.md`. The crossing runs are in `doc/crossings.md`.
 
 `make test` is the project's test command, and `.ci/run` calls it. A whole `signoff run` runs
 every bench at tt, ss_cold and ff_hot. The whole-circuit benches are Tcl commands on
-`tcl/circuit.tcl`: each finds its corner's code from the string's operating point (the code
-whose 2RC is nearest 1 us), starts the macro from EN, and reads two windows of two periods,
-twenty periods apart, after the fast-filter span. Several starts of one bench run side by side.
+`tcl/circuit.tcl`. Each finds its corner's code from the string's operating point (the code
+whose 2RC is nearest 1 us), starts the macro from EN and reads its frequency after the
+fast-filter span. The record runs on one period at a time until two windows of two periods, ten
+periods apart, agree within 0.025%, and stops 50 periods after the first reading at the latest.
+A stretch that reaches that cap gives no figure, and its windows are printed. Every start must
+also show a bypass and a fast-filter span of exactly sixteen clock edges each.
 
-The corner's code at the corner's own supply is the start of `osc`, the anchor of `trim`, the
-reference of `trimrange` and one level of `supply`. Each deck is simulated once a run: decks
-are keyed by their text and the text of every file they include, the first bench to reach a
-key simulates it, and the others wait and copy its log and vectors (a `NAME.shared` note in
-their run folder says so).
+Benches share no results. Each bench simulates every start that its figures need in its own
+run folder, and the starts of one bench run side by side:
+
+| bench | starts at each corner | figures |
+|---|---|---|
+| osc | the own start (supply ramp from 0 V, EN pulsed during it, at the corner's code and supply, then stepped to the other two supplies), code 0, code 127; one plain start from EN in a mismatch sample | freq_mhz, rc_err_pct, idd_ua, startup_cycles, supply_shift_pct, range_up_pct, range_down_pct, vo_margin_mv |
+| trim | the anchor c0 and c0 + 1 at 1.8 V and 27 C, then any other code that the search returns | freq_err_pct |
+| startup_late | EN before VREF, at ss_cold only | cycles |
+| jitter, vi, integ, cmp, track | block runs | the block rows |
 
 ### Run time
 
-The CI run took 84.6 minutes on 8 cores, over the 60 minutes that the project allows (listed
-in `signoff/pending` as ci_time). A start is about 66 us of simulated time (the wait for the
-comparator's bias, 32 cycles to the end of the span and 28.5 periods for the windows); at code
-127 it is longer in time, at code 0 shorter. signoff runs eight bench runs at a time in the
-order of the rows, and a bench that runs several starts side by side holds one of the eight,
-so the run had up to nineteen ngspice processes on the eight cores. The trim bench at ff_hot,
-whose anchor and check are two starts one after the other, started late in that order and
-ended the run. The CPU minutes below are the children's CPU time that each bench's runs wrote
-to their `NAME.cpu` files; a start shared with another bench is counted once, in the bench
-that simulated it.
-
-| bench | starts a corner | CPU minutes in all |
-|---|---|---|
-| osc | 1, and 8 mismatch samples at tt | 184.6 |
-| supply | 3 side by side (the corner's own level shared) | 116.6 |
-| trimrange | 3 side by side (the corner's code, shared, and codes 0 and 127) | 112.1 |
-| trim | 1 anchor at 1.8 V and 27 C (shared with osc at tt) and 1 check | 73.1 |
-| startup | 1 | 58.5 |
-| startup_late | 1, at ss_cold | 19.3 |
-| jitter | block runs | 4.8 |
-| vi, integ, track | decks that signoff runs itself, so no CPU time is written; from their files' times they took about 11 s, 106 s and 11 minutes of wall time in all | |
-| faults | the trim_segment_swap patch and the vi bench | 3 s of wall time |
-
-That is about 569 CPU-minutes in the command benches. The simulator's settings were tried as a
-way to cut it (`doc/failures.md`, "The sign-off run is longer than 60 minutes"): a 2 ns step
-limit saves 7%, and a looser truncation tolerance or device bypass breaks the counter or the
-frequency, so the run stays over 60 minutes until the starts or the phase logic shrink.
+RUN_TIME_TEXT
 
 Outside CI: drift (three starts at tt) and supply_code0 (two starts at ss_cold), with
 `signoff sim crossings/damclk_crossings.toml BENCH --corner C`.

@@ -420,6 +420,42 @@ counter. Only fewer starts, shorter starts or fewer logic transistors can bring 
 60 minutes. The count is about 31 starts of 17 to 20 CPU-minutes, some 530 CPU-minutes, 66
 minutes on eight cores before any wait, so the row stays listed.
 
+Attempt on 2026-12-26 (third session): measured before changing, side by side on one machine
+(8 cores), with hand-run copies of the osc deck at tt (code 44) recorded for 62 us, each ngspice
+on one thread and five to seven of them at a time. CPU times of runs that are side by side
+still differ by about 15% with the load, so the point counts are given too.
+
+| settings | CPU minutes | time points | period at 62 us | verdict |
+|---|---|---|---|---|
+| 1 ns step limit, default solver (the old settings) | 26.1 | 149494 | 0.99450 us | reference |
+| KLU, 2 ns step limit | 23.4 | 121785 | 0.99449 us | taken |
+| KLU, 2 ns, counter stopped after the span | 26.2 and 20.4 (two runs) | 120352 and 123953 | 0.99449 us | taken: 1% fewer points |
+| KLU, 2 ns, `trtol=2` | 22.5 | 97194 | 1.02961 us | broken: the bypass ended after 15 clock edges |
+| the same with CMP buffered into the toggle flip-flop | 16.9 | 98051 | 1.00968 us | broken (14 edges), so a slow comparator edge is not the cause |
+| KLU, 4 ns step limit | 17.8 (a lighter load) | 107100 | about 0.990 to 0.998 us | broken: the bypass ended after 31 edges |
+
+At 2 ns a half period at tt takes about 1050 time points: about 380 within 2 ns of the clock
+edge, about 400 at the gap receivers and the phase gates 45 to 110 ns after it, and about 165 on
+the ramp. Three quarters of the points are the phase logic's edges, and every setting that
+thins them breaks the counter. Every start is now checked for a bypass and a fast-filter span
+of exactly 16 clock edges each (`circuit::count_check`), so that a start broken in this way
+fails instead of giving a figure.
+
+A bypass and a fast-filter span of eight cycles each were tried again on the current blocks
+(hand-run decks, 45 us): at tt the period crept up by 0.1% after the span and turned back near
+cycle 30, so two windows ten periods apart agreed at the turn, 0.35% from the final value of the
+16-cycle start; at ss_cold (code 20) it still fell by 0.5% over the 20 periods after the span.
+The converter needs the sixteen and sixteen cycles, so the counter stays as it is.
+
+The old osc deck of commit 82b4c85 at tt, run by `signoff sim` beside these runs, took 37.0
+CPU-minutes for its 66.5 us.
+
+Taken into the benches: KLU and a 2 ns step limit in every whole-circuit transient, the counter
+stopped after the span, records that end once two windows ten periods apart agree (16 periods
+after the span where a start has settled, against 28.5), and the trim bench's likely check code
+beside its anchor. Supply steps inside one start were tried and dropped (below). The CPU time
+of the CI run that followed is in the README.
+
 ## The trim range fell short at ss_cold and ff_hot
 
 In the CI run of commit 5a4b497 trim_range_up at ss_cold was 6.83% against 20%. The string's
@@ -493,3 +529,34 @@ so the frequency follows VG one for one (1 mV is 0.17%).
   vi_ota boost ends.
 
 Not fixed in this session; the rows stay listed with these windows.
+
+## Bench: the run-on reading in the deck
+
+Two faults of the bench, none of the circuit, met while the run-on reading was written:
+
+- A failed `meas` keeps its old value, and a comparison on a vector that does not exist is
+  false. On a test deck whose clock edges were missing where the loop looked for them, the
+  run-on loop stepped one time point at a time to the end of the record. The loop now checks
+  that its four edges exist and increase before it compares them, counts its tries, breaks on
+  the cap by itself, and stops at the record's limit. The deck also looks at FAST only after
+  EN's last rise, so that the own start's EN pulse during the supply ramp cannot be taken for
+  the bypass.
+- The floor sweep echoes one line a level, and ngspice's notes on the other stream landed in
+  the middle of one of them (the level 0.700 line at ff_hot), so the sweep read 50 levels of 51
+  and the bench failed. Every deck now runs with its standard output line-buffered
+  (`stdbuf -oL`).
+
+## Supply steps inside one start settle through the gate filter
+
+To save two starts a corner, the own start was stepped to the other two supplies once its
+reading had settled, each step read again with the run-on windows (`signoff sim` of osc at
+ff_hot, code 79). The step from 1.98 V to 1.8 V read 0.998523 MHz after two periods of run-on,
+but the windows' difference had crossed zero from -0.097% to +0.006% there, which is a turn and
+not a settled value. After the step to 1.62 V the frequency rose for more than 20 us
+(0.9966 to 1.0003 MHz) and the windows still differed by 0.075% at the cap. A supply step
+moves the vi_ota's output, and the filtered gate follows it through the whole 500 kOhm filter
+(about 20 us), with no bypass or fast-filter span to help. The supply levels are separate
+starts again, each from EN, side by side with the own start. The same run gave the own start
+at 1.98 V (1.001873 MHz, start-up 21 cycles, rc_err -0.306%) and code 127 (range down 22.838%)
+as before, and code 0 still 0.032% apart at the cap of 40 periods and closing by about 0.003% a period,
+so the cap is now 50.
