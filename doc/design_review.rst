@@ -3,9 +3,12 @@ Design review findings
 
 The plan of damclk was reviewed twice before any circuit was drawn. The first review found
 five serious faults (R1 to R5) and some minor ones, and the plan was fixed. A second review
-of the fixed plan raised three more cases (S1 to S3). The table gives, for each finding, the
-case that fails, how serious it is, what the circuit does about it, and the bench or run that
-covers it. Every bench named here is in ``signoff/damclk.toml`` and runs in CI.
+of the fixed plan raised three more cases (S1 to S3). The first whole circuit (D1 to D8), the
+revised plan (E1 to E5) and the corners' work (R1 to R7 of the corners review, in its own
+section) were reviewed later. Each table gives, for each finding, the case that fails, how
+serious it is, what the circuit does about it, and the bench or run that covers it. Every
+bench named here is in ``signoff/damclk.toml`` and runs in CI, unless it is named as running
+outside CI.
 
 Serious findings
 ----------------
@@ -113,7 +116,8 @@ Second review
      - ``damclk_vi_mirror`` detects VREF (VOK), and ``damclk_phase`` holds the internal enable,
        the resets and the threshold preset until VOK is high.
      - ``startup_late``: EN rises at 0.5 us while VREF is 0 V, VREF ramps up from 2 us to 4 us,
-       and the row startup_vref_late counts cycles from VREF at 0.6 V.
+       and the row startup_vref_late counts cycles from VREF at 0.6 V (17 cycles in the CI run
+       of commit 156bac5; outside CI since, in ``crossings/damclk_crossings.toml``).
    * - S2
      - A 25 nV/rtHz comparator needs about 5 uA, above the 3.5 uA of the budget.
      - Serious
@@ -189,7 +193,7 @@ a bench that runs in CI unless it says otherwise.
        threshold RC stays shorted until the span ends. The first window is read four periods
        after the span, where the filtered gate has caught up with the converter
        (``doc/failures.md``, "The frequency still moved after the fast-filter span").
-     - ``osc``, ``trim`` and ``startup_late`` in CI; ``supply_code0`` (own row, ss_cold) and
+     - ``osc`` and ``trim`` in CI; ``startup_late``, ``supply_code0`` (own rows, ss_cold) and
        ``drift`` outside CI in ``crossings/damclk_crossings.toml``; ``tests/measure.test``
        (RUN-ON WINDOWS).
    * - D7
@@ -343,7 +347,8 @@ apart from the plan's first review above).
        0.025%, capped 50 periods after the first reading (code 0 at ff_hot was still 0.032%
        apart at 40).
      - ``tests/measure.test`` (RUN-ON WINDOWS) and ``tests/circuit.test`` (READING WINDOWS);
-       ``osc`` with its eight samples, ``startup_late``.
+       ``osc`` with its eight samples (seven settled at once in the CI run of commit 156bac5,
+       sample 2 failed on its count, ``doc/failures.md``).
    * - R4
      - The threshold margin read VTH against a fixed 0.4 V floor.
      - Serious

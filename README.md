@@ -27,51 +27,45 @@ VREF -> filter -+-> vi_ota -> pass device + Rdeg(code) -> trim string R(code) ->
 
 Every figure below is from the schematic with junction areas and estimated wire loads between
 the blocks (no block is drawn yet), from one run of `.ci/run` on a clean clone of commit
-82b4c85 with an empty HOME and `../shared` beside it, started on 2026-12-26 at 10:36 (the CI
-run). It took 84.6 minutes on 8 cores and ended SIGNOFF OPEN: 11 of the 21 sign-off items of
-the spec check passed, and every item that failed is listed in `signoff/pending`. It is not a
-sign-off, and it is over the 60 minutes that the project allows (ci_time in the list). The
-commits after it change the README, `doc/` and `signoff/pending`, and a few lines of
-`benches/trimrange.tcl`: the bench now leaves out only a figure whose start failed the
-two-window check and fails on any other error, where it had left out a figure on any error.
-No start of the CI run took that other path, so its figures are unchanged; the new path was
-run only on that run's saved vectors, with one record cut short. Jitter figures are
+156bac5 with an empty HOME and `../shared` beside it, started on 2026-12-26 at 21:01 (the CI
+run). It ended SIGNOFF OPEN after 121 minutes on 8 cores: 13 of the 22 items of the spec check
+passed, and every item that failed is listed in `signoff/pending`. It is not a sign-off, and it
+is over the 60 minutes that the project allows (ci_time in the list). The commits after it move
+the start with EN before VREF (startup_vref_late) outside CI and change the README, `doc/` and
+`signoff/pending`; no bench, deck or circuit of the CI run changed. Jitter figures are
 estimates from .noise and kT/C terms.
 
-Every whole-circuit bench reads its frequency four periods after the fast-filter span and fails
-unless two windows twenty periods apart agree within 0.05%. The trim string was widened before
-this run (`doc/failures.md`, "The trim range fell short at ss_cold and ff_hot"), which moved the
-corners' codes to 44, 20 and 79. The starts at each corner's code and at code 127 settle at
-every corner; four mismatch samples, code 0 at every corner and the start with EN before VREF
-still creep, so those rows have no figure and the table gives the windows
-(`doc/failures.md`, "Starts that still creep: the virtual ground's level").
+Every whole-circuit start reads its frequency after the fast-filter span, once two windows of
+two periods ten periods apart agree within 0.025% (run on for up to 50 periods), and must show
+a bypass and a fast-filter span of sixteen clock edges each.
 
 | row | limit | tt | ss_cold | ff_hot | met |
 |---|---|---|---|---|---|
-| function_tt (osc.freq_mhz) | 0.95 to 1.05 MHz | 1.007362 | | | yes |
-| function_mismatch, 8 samples | 0.95 to 1.05 MHz | 4 settled (samples 1, 4, 6, 8: 1.007146, 1.006153, 1.005834, 1.015696), 4 not settled (2, 3, 5, 7: +0.064%, +0.126%, +0.084%, +0.051%) | | | no |
-| function (osc.rc_err_pct) | -5 to 5 % | -0.460 | -0.297 | -0.298 | yes |
-| supply_current (osc.idd_ua) | at most 20 uA | 19.49 | | | yes |
-| trim_range_down (trimrange.down_pct) | at least 20 % | 39.49 | 50.90 | 22.83 | yes |
-| trim_range_up (trimrange.up_pct) | at least 20 % | code 0 not settled (-0.105%) | code 0 not settled (-0.092%) | code 0 not settled (-0.172%) | no |
-| trim (trim.freq_err_pct) | -0.4 to 0.4 % | -0.047 (code 45) | +0.086 (code 18) | +0.071 (code 85) | yes |
-| supply (supply.shift_pct) | -0.5 to 0.5 % | -0.018 | +0.029 | +0.004 | yes |
-| startup (startup.cycles) | at most 80 cycles | 14 | 18 | 21 | yes |
+| function_tt (osc.freq_mhz) | 0.95 to 1.05 MHz | 1.007276 | | | yes |
+| function_mismatch, 8 samples | 0.95 to 1.05 MHz | samples 1, 3 to 8: 1.007166, 0.997067, 1.006110, 1.001593, 1.005464, 1.002186, 1.015937; sample 2 failed (count upset by a stop, `doc/failures.md`) | | | no |
+| function (osc.rc_err_pct) | -5 to 5 % | -0.452 | -0.177 | -0.306 | yes |
+| supply_current (osc.idd_ua) | at most 20 uA | 19.42 | | | yes |
+| trim_range_down (osc.range_down_pct) | at least 20 % | 39.48 | 50.84 | 22.84 | yes |
+| trim_range_up (osc.range_up_pct) | at least 20 % | 52.89 | 24.21 | 94.79 | yes |
+| trim (trim.freq_err_pct) | -0.4 to 0.4 % | -0.051 (code 45) | +0.090 (code 18) | +0.044 (code 85) | yes |
+| supply (osc.supply_shift_pct) | -0.5 to 0.5 % | +0.010 | -0.136 | +0.014 | yes |
+| startup (osc.startup_cycles) | at most 80 cycles | 14 | 18 | 21 | yes |
 | jitter (estimate) | at most 150 ppm | 152.6 | 143.2 | 174.8 | no |
 | integrator_pm | at least 60 deg | 92.60 | 92.61 | 92.62 | yes |
 | vi_pm | at least 60 deg | 88.98 | 88.64 | 89.89 | yes |
 | trim_dnl (own row) | at most 0.5 LSB | 0.007 | 0.033 | 0.087 | yes |
-| track_lag (own row) | at most 0.1 mV | 0.016 | 0.040 | 0.005 | yes |
-| startup_vref_late (own row) | at most 80 cycles | | not settled (+0.074%) | | no |
-| supply_code0 (own row, outside CI) | -0.5 to 0.5 % | | code 0 not settled (-0.068%), schematic, signoff sim run of 2026-12-26 on the blocks of 82b4c85 | | no |
-| temp_drift (stretch, tt, outside CI) | -1 to 1 % | +2.07 at -20 C, -3.25 at 85 C, schematic, signoff sim run of 2026-12-26 on the blocks of 82b4c85 | | | no |
+| track_lag (own row) | at most 0.1 mV | 0.016 | 0.040 | 0.006 | yes |
+| vo_margin (own row) | at least 50 mV | 76.9 | 102.2 | 42.6 | no |
+| startup_vref_late (own row, outside CI since) | at most 80 cycles | | 17 | | yes |
+| temp_drift (stretch, tt, outside CI) | -1 to 1 % | not run on this session's benches | | | |
 | model, logic, flow rows | | not built | | | no |
 
-A blank cell is a row that the specification or the project sets at fewer corners. The trim
-rows run at 1.8 V and 27 C at each corner's process. The block rows' figures at each corner are
-read from their run logs in the CI run's folder. Rows not met or not
-built are listed, with their reasons, in `signoff/pending`, and the design failures met on the
-way are in `doc/failures.md`. The crossing runs are in `doc/crossings.md`.
+A blank cell is a row that the specification or the project sets at fewer corners. The block
+rows' figures at each corner are read from their run logs in the CI run's folder. The trim rows run at 1.8 V and 27 C at
+each corner's process. The VO floor that osc finds from its own sweep of the integrator OTA is
+0.383 V at tt, 0.342 V at ss_cold and 0.431 V at ff_hot. Rows not met or not built are listed,
+with their reasons, in `signoff/pending`, and the design failures met on the way are in
+`doc/failures.md`. The crossing runs are in `doc/crossings.md`.
 
 ## Commands
 
@@ -95,14 +89,37 @@ run folder, and the starts of one bench run side by side:
 |---|---|---|
 | osc | the own start (supply ramp from 0 V, EN pulsed during it, at the corner's code and supply, then stepped to the other two supplies), code 0, code 127; one plain start from EN in a mismatch sample | freq_mhz, rc_err_pct, idd_ua, startup_cycles, supply_shift_pct, range_up_pct, range_down_pct, vo_margin_mv |
 | trim | the anchor c0 and c0 + 1 at 1.8 V and 27 C, then any other code that the search returns | freq_err_pct |
-| startup_late | EN before VREF, at ss_cold only | cycles |
 | jitter, vi, integ, cmp, track | block runs | the block rows |
 
 ### Run time
 
-RUN_TIME_TEXT
+The CI run took 121 minutes of wall time on 8 cores (AMD EPYC), 119 of them in the spec check.
+signoff runs eight bench runs at a time in the order of the rows, and a bench that runs several
+starts side by side holds one of the eight, so the run had 12 to 21 ngspice processes on the
+eight cores for most of its time. The CPU minutes below are the children's CPU time that each
+bench's runs wrote to their `NAME.cpu` files. Two hand-run decks (about 25 CPU-minutes) ran beside
+it for 40 minutes.
 
-Outside CI: drift (three starts at tt) and supply_code0 (two starts at ss_cold), with
+| bench | starts a corner | CPU minutes in all |
+|---|---|---|
+| osc | 5 at each corner (132.5, 143.2 and 140.0), and 1 in each of 8 mismatch samples at tt (21 to 27 each, 195 in all) | 613 |
+| trim | 2 at each corner, no third start needed | 159 |
+| startup_late | 1, at ss_cold (outside CI since) | 23 |
+| jitter | block runs | 10 |
+| vi, integ, track | decks that signoff runs itself, so no CPU time is written; from their files' times they took about 1, 2 and 15 to 30 minutes of wall time each | |
+| faults | the trim_segment_swap patch and the vi bench | 4 s of wall time |
+
+That is about 805 CPU-minutes in the command benches. A whole-circuit start costs about 18
+CPU-minutes on this machine with five runs at a time and 23 to 27 with twenty at a time. Beside
+the new starts, the old osc start of commit 82b4c85 took 37.0 CPU-minutes here, against 18.4 a
+start on the machine of that commit's README, so this machine is about twice as slow, and
+this run would be about 400 CPU-minutes there against 570 for commit 82b4c85 and a budget of
+250. The start with EN before VREF began last and ran alone at the end, so it now runs outside
+CI, which leaves about 108 minutes. The levers tried and measured are in `doc/failures.md`, "The
+sign-off run is longer than 60 minutes".
+
+Outside CI: drift (three starts at tt), supply_code0 (two starts at ss_cold) and startup_late
+(one start at ss_cold), with
 `signoff sim crossings/damclk_crossings.toml BENCH --corner C`.
 
 ## Tools
@@ -119,8 +136,8 @@ Outside CI: drift (three starts at tt) and supply_code0 (two starts at ss_cold),
 |---|---|
 | `xschem/` | leaf blocks: `damclk_vi_ota`, `damclk_vi_mirror`, `damclk_trim_res`, `damclk_ramp`, `damclk_cmp`, `damclk_integ_ota`, `damclk_integ` |
 | `spice/` | `damclk_phase` (sky130_fd_sc_hd cells) and the top cell `damclk` |
-| `benches/` | one bench for each row, and the fixture that drives the macro |
-| `tcl/` | edge, period, settling and jitter-line measurement, the trim search, and the whole-circuit start shared by the benches |
+| `benches/` | the benches of the table above, `drift` and `supply_code0` for the runs outside CI, and the fixture that drives the macro |
+| `tcl/` | edge, period, run-on and jitter-line measurement, the trim search, and the whole-circuit start and output-floor decks that the benches call |
 | `tests/` | tests of the measurement code, and the planted faults |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `crossings/` | the configuration for the runs outside CI: the corner crossings and the drift |

@@ -560,3 +560,27 @@ starts again, each from EN, side by side with the own start. The same run gave t
 at 1.98 V (1.001873 MHz, start-up 21 cycles, rc_err -0.306%) and code 127 (range down 22.838%)
 as before, and code 0 still 0.032% apart at the cap of 40 periods and closing by about 0.003% a period,
 so the cap is now 50.
+
+## A stop inside the count upset the bypass counter
+
+In the CI run of commit 156bac5 mismatch sample 2 failed: its fast-filter span ended 13 clock
+edges after the bypass instead of 16, so the deck's period estimate, taken from the span, was
+20% short, the first run-on stop came before the edges that it waited for, and a `meas` failed,
+which fails the start. The deck stops and resumes when FAST rises, while the counter's
+flip-flops are switching. The same deck of sample 2 run by hand for 38 us without any stop (2 ns
+step limit) counted 16 and 16 edges, and every other start of that run passed the count check.
+
+Fix, written and run on a test deck but not yet in a CI run: the deck stops only when done2
+rises (the span's end, once nothing is left to count), the period of the run-on stops comes from
+the law's 2RC with 2% over, and each stop lands on a ramp rather than on the logic's edges.
+Until it is taken, function_mismatch stays listed with sample 2 unmeasured.
+
+## The own start from 0 V reads lower at ss_cold
+
+In the same CI run the own start at ss_cold (supply ramp from 0 V, EN pulsed, code 20) read
+1.000466 MHz, while a plain start from EN of the same circuit at the same corner, run by hand,
+read 1.001697 MHz; both passed the run-on windows at once. At tt the own start and the trim
+bench's plain start at code 44 agree within 0.006% (1.007276 and 1.007332 MHz). A mode slower
+than ten periods is left after the span at ss_cold, most likely the waiting part of Cint
+(T2). The supply shift there (-0.136%) compares the own start with plain starts at 1.8 V and
+1.98 V, so it includes this difference. Not mended yet.
