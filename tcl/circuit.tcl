@@ -82,15 +82,21 @@ proc circuit::figure {output name} {
 # STRING LAW
 # The string is held at VREF and its bits come from one code source, so a single DC sweep gives
 # R at every code. A spare ramp charged by a known current gives the timing node's capacitance.
-proc circuit::string_law {} {
-    variable dir
+# the trim bits and their complements as sources, from a code that may be an expression
+proc circuit::trim_bits {code} {
     set bits {}
     for {set bit 0} {$bit < 7} {incr bit} {
         set low [expr {1 << $bit}]
         set high [expr {2 << $bit}]
-        append bits "Bt$bit t$bit 0 v = {vdd}*(floor((v(code)+0.25)/$low) - 2*floor((v(code)+0.25)/$high))\n"
+        append bits "Bt$bit t$bit 0 v = {vdd}*(floor($code/$low) - 2*floor($code/$high))\n"
         append bits "Btb$bit tb$bit 0 v = {vdd} - v(t$bit)\n"
     }
+    return $bits
+}
+
+proc circuit::string_law {} {
+    variable dir
+    set bits [trim_bits (v(code)+0.25)]
     set output [simulate string "
 Vdrv vdrv 0 {vdd}
 Vref vref 0 0.6
@@ -380,13 +386,7 @@ proc circuit::sample {} {
 # level by a DC loop through a level shift and a large inductor. Returns the lowest VO below
 # the gain's peak where the open-loop gain is still within 6 dB of that peak.
 proc circuit::vo_floor {code} {
-    set bits {}
-    for {set bit 0} {$bit < 7} {incr bit} {
-        set low [expr {1 << $bit}]
-        set high [expr {2 << $bit}]
-        append bits "Bt$bit t$bit 0 v = {vdd}*(floor($code/$low) - 2*floor($code/$high))\n"
-        append bits "Btb$bit tb$bit 0 v = {vdd} - v(t$bit)\n"
-    }
+    set bits [trim_bits $code]
     set levels {}
     for {set step 0} {$step <= 50} {incr step} {
         lappend levels [format %.3f [expr {0.2 + 0.02 * $step}]]
