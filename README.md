@@ -32,7 +32,9 @@ run). It ended SIGNOFF OPEN after 121 minutes on 8 cores: 13 of the 22 items of 
 passed, and every item that failed is listed in `signoff/pending`. It is not a sign-off, and it
 is over the 60 minutes that the project allows (ci_time in the list). The commits after it move
 the start with EN before VREF (startup_vref_late) outside CI and change the README, `doc/` and
-`signoff/pending`; no bench, deck or circuit of the CI run changed. Jitter figures are
+`signoff/pending`, and put the trim bit sources of two decks into one procedure (the deck texts
+that it writes were compared with the old ones and are the same); no circuit or deck of the CI
+run changed. Jitter figures are
 estimates from .noise and kT/C terms.
 
 Every whole-circuit start reads its frequency after the fast-filter span, once two windows of
