@@ -164,9 +164,9 @@ proc circuit::rc {law code} {
 # WHOLE CIRCUIT
 # One start of the macro in its fixture. Settings may give the supply, VREF and EN sources as
 # PWL texts, uic for a start from 0 V, the time of EN's last rise (FAST is read only after it,
-# since the logic may glitch while the supply ramps), the level at which FAST and CLK are read
-# and control lines to put before the transient (alter, option temp). The record never runs past
-# $limit.
+# so that an EN pulse during the supply ramp cannot pass for the bypass), the level at which FAST
+# and CLK are read and control lines to put before the transient (alter, option temp). The
+# record never runs past $limit.
 proc circuit::prepare {name code limit {settings {}}} {
     variable root
     variable vdd
