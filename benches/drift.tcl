@@ -9,7 +9,7 @@ set temperatures {27 -20 85}
 set names {}
 foreach temperature $temperatures {
     set name [string map {- m} temp_$temperature]
-    circuit::prepare $name $code [expr {[circuit::record $law $code] * 1.04}] \
+    circuit::prepare $name $code [circuit::rc $law $code] [expr {[circuit::record $law $code] * 1.04}] \
         [list before "option temp=$temperature"]
     lappend names $name
 }

@@ -5,7 +5,7 @@ circuit::setup supply_code0
 
 set law [circuit::string_law]
 foreach level {1.8 1.62} {
-    circuit::prepare level_[string map {. p} $level] 0 [circuit::record $law 0] \
+    circuit::prepare level_[string map {. p} $level] 0 [circuit::rc $law 0] [circuit::record $law 0] \
         [list supply "{$level + 0}" half [expr {$level / 2}]]
 }
 circuit::run {level_1p8 level_1p62}

@@ -14,7 +14,7 @@ proc transistors {law codes} {
     global start
     set names {}
     foreach code $codes {
-        circuit::prepare trim_$code $code [circuit::record $law $code]
+        circuit::prepare trim_$code $code [circuit::rc $law $code] [circuit::record $law $code]
         lappend names trim_$code
     }
     circuit::run $names

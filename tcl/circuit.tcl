@@ -54,14 +54,35 @@ proc circuit::check {name} {
     return $output
 }
 
+# Every ngspice of every bench first takes one of as many slots as the machine has cores, a
+# lock file under build/ngspice-slots that holds nothing. signoff runs eight bench runs at a
+# time and osc runs five starts side by side, so without the slots some twenty starts shared
+# the eight cores of the CI run of commit 156bac5, and each cost about a third more CPU time
+# than with five at a time (README, "Run time"). A start that waits for a slot polls every two
+# seconds; the locks go with their processes, so a crash leaves none behind. nproc is asked
+# without OMP_NUM_THREADS, which signoff sets to 1 for every tool and which nproc obeys.
 proc circuit::run {names} {
     variable dir
+    variable root
+    set slots [file join $root build ngspice-slots]
+    file mkdir $slots
     # The CPU time of the starts goes into NAME.cpu, for the README's bench times. Standard
     # output is line-buffered, so that ngspice's notes on the other stream cannot land inside
     # an echoed figure.
-    set script {cd "$1" && cpu="$2.cpu" && shift && for name in "$@"; do
-        stdbuf -oL ngspice -b "$name.sp" > "$name.log" 2>&1 & done; wait; times > "$cpu"}
-    if {[catch {exec sh -c $script sh $dir {*}$names} message]} {
+    set script {cd "$1" && slots="$2" && cpu="$3.cpu" && shift 2 && cores=$(env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc) &&
+        start() {
+            while :; do
+                slot=1
+                while [ $slot -le $cores ]; do
+                    flock -n -E 75 "$slots/$slot" stdbuf -oL ngspice -b "$1.sp" > "$1.log" 2>&1
+                    [ $? -ne 75 ] && return 0
+                    slot=$((slot + 1))
+                done
+                sleep 2
+            done
+        }
+        for name in "$@"; do start "$name" & done; wait; times > "$cpu"}
+    if {[catch {exec sh -c $script sh $dir $slots {*}$names} message]} {
         error "ngspice failed on $names: $message"
     }
     return [lmap name $names {check $name}]
@@ -163,16 +184,31 @@ proc circuit::rc {law code} {
 
 # WHOLE CIRCUIT
 # One start of the macro in its fixture. Settings may give the supply, VREF and EN sources as
-# PWL texts, uic for a start from 0 V, the time of EN's last rise (FAST is read only after it,
-# so that an EN pulse during the supply ramp cannot pass for the bypass), the level at which FAST
-# and CLK are read and control lines to put before the transient (alter, option temp). The
-# record never runs past $limit.
-proc circuit::prepare {name code limit {settings {}}} {
+# PWL texts, uic for a start from 0 V, the time of EN's last rise (the deck looks for the span's
+# end only after it, so that an EN pulse during the supply ramp cannot pass for it), the level at
+# which CLK and done2 are read and control lines to put before the transient (alter, option
+# temp). $period is the law's 2RC, which places the run-on reading's stops. The record never runs
+# past $limit.
+proc circuit::prepare {name code period limit {settings {}}} {
     variable root
     variable vdd
     set settings [dict merge [list supply "{vdd}" vref 0.6 en "pwl(0 0 20n 0 22n {vdd})" \
         uic "" before "" half [expr {$vdd / 2}] enable 0] $settings]
     dict with settings {}
+    # The deck stops only where no flip-flop switches: when done2 rises, once the counter has
+    # nothing left to count, and, for a start with an EN pulse, 0.2 us before EN's last rise,
+    # from where it looks for done2. The six saves are entries 1 to 6 of ngspice's list of
+    # saves and stops, and every stop of the run-on reading takes the next number.
+    set saves "v(clk) i(vdd) v(xfix.xdut.vth) v(xfix.xdut.fast) v(xfix.xdut.vo) v(xfix.xdut.xphase.done2)"
+    set done2 "stop when v(xfix.xdut.xphase.done2) > $half"
+    if {$enable > 0} {
+        set arm "save $saves\nstop when time > [expr {$enable - 2e-7}]\ntran 2n $limit 0 2n $uic\n"
+        append arm "delete 7\n$done2\nresume"
+        set span 8
+    } else {
+        set arm "save $saves\n$done2\ntran 2n $limit 0 2n $uic"
+        set span 7
+    }
     write $name "
 .include [file join $root spice damclk_phase.spice]
 .include [file join $root spice damclk.spice]
@@ -189,22 +225,11 @@ xfix vdd vdrv vref en_src clk damclk_fixture
 
 .control
 $before
-* Stop 1 and the five saves are entries 1 to 6, the bypass's end is stop 7, the span's end
-* stop 8, and every stop of the run-on reading after them takes the next number.
-stop when time > [expr {$enable + 1e-9}]
-save v(clk) i(vdd) v(xfix.xdut.vth) v(xfix.xdut.fast) v(xfix.xdut.vo)
-tran 2n $limit 0 2n $uic
-delete 1
-stop when v(xfix.xdut.fast) > $half
-resume
-let t_fast = time\[length(time) - 1\]
-delete 7
-stop when v(xfix.xdut.fast) < $half
-resume
+$arm
 let t_span = time\[length(time) - 1\]
-let period = (t_span - t_fast)/16
-delete 8
-let number = 9
+let period = $period
+delete $span
+let number = [expr {$span + 1}]
 [run_on t_span $half $limit]
 wrdata $name.txt v(clk) i(vdd) v(xfix.xdut.vth) v(xfix.xdut.fast) v(xfix.xdut.vo)
 .endc
@@ -226,7 +251,7 @@ proc circuit::run_on {from half limit} {
 let start = 5
 let cap_edge = start + $cap
 let tries = 0
-let t_next = $from + (start + $later_at + 1.5)*period
+let t_next = $from + (start + $later_at + 1.25)*period
 stop when time > \$&t_next
 resume
 while tries < [expr {$cap + 20}]
@@ -256,7 +281,7 @@ while tries < [expr {$cap + 20}]
       break
     end
     let start = start + 1
-    let t_next = e_later + 1.5*period
+    let t_next = e_later + 1.25*period
   end
   delete \$&number
   let number = number + 1

@@ -70,6 +70,29 @@ test run-2 {a deck that fails fails the run} -setup {
     tcltest::removeDirectory run2
 } -match glob -result {bad: *}
 
+test run-3 {a deck waits while every core's slot is held, and runs once one is free} -setup {
+    set root [tcltest::makeDirectory run3]
+    set slots [file join $circuit::root build ngspice-slots]
+    file mkdir $slots
+    set cores [exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc]
+    set holders {}
+    for {set slot 1} {$slot <= $cores} {incr slot} {
+        lappend holders [exec flock [file join $slots $slot] sleep 3 &]
+    }
+    after 300
+} -body {
+    bench_folder $root first
+    write_deck alpha [rc_deck alpha 1n]
+    set begun [clock milliseconds]
+    set logs [circuit::run alpha]
+    list [tau_is [lindex $logs 0] 1e-6] [expr {[clock milliseconds] - $begun > 2000}]
+} -cleanup {
+    foreach holder $holders {
+        catch {exec kill $holder}
+    }
+    tcltest::removeDirectory run3
+} -result {1 1}
+
 # MISMATCH SAMPLES
 
 test sample-1 {an empty seed is a plain run} -body {
