@@ -347,8 +347,8 @@ apart from the plan's first review above).
        0.025%, capped 50 periods after the first reading (code 0 at ff_hot was still 0.032%
        apart at 40).
      - ``tests/measure.test`` (RUN-ON WINDOWS) and ``tests/circuit.test`` (READING WINDOWS);
-       ``osc`` with its eight samples (seven settled at once in the CI run of commit 156bac5,
-       sample 2 failed on its count, ``doc/failures.md``).
+       ``osc`` with its eight samples (all eight settled at once in the CI run of commit
+       1349c8f; the trim bench's anchor at ff_hot failed its count there, ``doc/failures.md``).
    * - R4
      - The threshold margin read VTH against a fixed 0.4 V floor.
      - Serious
@@ -362,12 +362,15 @@ apart from the plan's first review above).
      - Serious
      - Three changes measured side by side on one machine and taken (KLU, a 2 ns step limit, the
        counter stopped after the span); the trim check's likely code run beside the anchor;
-       records that end once settled. A looser truncation tolerance, a 4 ns step limit, spans of
-       eight cycles and supply steps inside one start were tried and broke the counter or the
-       settling (``doc/failures.md``). Fewer switching stages in the phase logic's delays were
-       not tried.
-     - The CI run; ``circuit::count_check`` fails any start whose bypass counter did not count
-       16 and 16 clock edges.
+       records that end once settled. Then the largest: the same five starts cost twice the CPU
+       time with twenty processes on eight cores as with eight, so every ngspice of every bench
+       now takes one of as many slots as the machine has cores. A looser truncation tolerance,
+       3 and 4 ns step limits, spans of eight cycles and supply steps inside one start were
+       tried and broke the counter or the settling; fewer switching stages in the phase logic's
+       delays saved 8% to 17% of the time points and were not taken (``doc/failures.md``).
+     - The CI run; ``tests/circuit.test`` (RUNS: a deck waits while every slot is held);
+       ``circuit::count_check`` fails any start whose bypass counter did not count 16 and 16
+       clock edges.
    * - R6
      - Jitter at ff_hot is 174.8 ppm after three attempts.
      - Serious

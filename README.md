@@ -27,15 +27,14 @@ VREF -> filter -+-> vi_ota -> pass device + Rdeg(code) -> trim string R(code) ->
 
 Every figure below is from the schematic with junction areas and estimated wire loads between
 the blocks (no block is drawn yet), from one run of `.ci/run` on a clean clone of commit
-156bac5 with an empty HOME and `../shared` beside it, started on 2026-12-26 at 21:01 (the CI
-run). It ended SIGNOFF OPEN after 121 minutes on 8 cores: 13 of the 22 items of the spec check
-passed, and every item that failed is listed in `signoff/pending`. It is not a sign-off, and it
-is over the 60 minutes that the project allows (ci_time in the list). The commits after it move
-the start with EN before VREF (startup_vref_late) outside CI and change the README, `doc/` and
-`signoff/pending`, and put the trim bit sources of two decks into one procedure (the deck texts
-that it writes were compared with the old ones and are the same); no circuit or deck of the CI
-run changed. Jitter figures are
-estimates from .noise and kT/C terms.
+1349c8f with an empty HOME and `../shared` beside it, started on 2026-12-27 at 03:09 (the CI
+run). It ended after 91.4 minutes on 8 cores with SIGNOFF FAIL: 13 of the 22 items of the spec
+check passed, and the trim row had no figure at ff_hot, because that start's bypass counter
+miscounted (below), which `signoff/pending` did not list then. The commit after it lists that
+row and takes out function_mismatch, which the run met, and changes only `doc/`, this file and
+`signoff/pending`; no circuit, bench or deck changed, so the same run now ends SIGNOFF OPEN.
+It is not a sign-off, and it is over the 60 minutes that the project allows (ci_time in the
+list). Jitter figures are estimates from .noise and kT/C terms.
 
 Every whole-circuit start reads its frequency after the fast-filter span, once two windows of
 two periods ten periods apart agree within 0.025% (run on for up to 50 periods), and must show
@@ -43,14 +42,14 @@ a bypass and a fast-filter span of sixteen clock edges each.
 
 | row | limit | tt | ss_cold | ff_hot | met |
 |---|---|---|---|---|---|
-| function_tt (osc.freq_mhz) | 0.95 to 1.05 MHz | 1.007276 | | | yes |
-| function_mismatch, 8 samples | 0.95 to 1.05 MHz | samples 1, 3 to 8: 1.007166, 0.997067, 1.006110, 1.001593, 1.005464, 1.002186, 1.015937; sample 2 failed (count upset by a stop, `doc/failures.md`) | | | no |
-| function (osc.rc_err_pct) | -5 to 5 % | -0.452 | -0.177 | -0.306 | yes |
+| function_tt (osc.freq_mhz) | 0.95 to 1.05 MHz | 1.007273 | | | yes |
+| function_mismatch, 8 samples | 0.95 to 1.05 MHz | 1.007172, 1.000696, 0.997069, 1.006108, 1.001591, 1.005486, 1.002166, 1.015932 | | | yes |
+| function (osc.rc_err_pct) | -5 to 5 % | -0.451 | -0.178 | -0.306 | yes |
 | supply_current (osc.idd_ua) | at most 20 uA | 19.42 | | | yes |
 | trim_range_down (osc.range_down_pct) | at least 20 % | 39.48 | 50.84 | 22.84 | yes |
-| trim_range_up (osc.range_up_pct) | at least 20 % | 52.89 | 24.21 | 94.79 | yes |
-| trim (trim.freq_err_pct) | -0.4 to 0.4 % | -0.051 (code 45) | +0.090 (code 18) | +0.044 (code 85) | yes |
-| supply (osc.supply_shift_pct) | -0.5 to 0.5 % | +0.010 | -0.136 | +0.014 | yes |
+| trim_range_up (osc.range_up_pct) | at least 20 % | 52.89 | 24.21 | 94.80 | yes |
+| trim (trim.freq_err_pct) | -0.4 to 0.4 % | -0.050 (code 45) | +0.093 (code 18) | no figure: the anchor's count failed | no |
+| supply (osc.supply_shift_pct) | -0.5 to 0.5 % | +0.012 | -0.136 | +0.014 | yes |
 | startup (osc.startup_cycles) | at most 80 cycles | 14 | 18 | 21 | yes |
 | jitter (estimate) | at most 150 ppm | 152.6 | 143.2 | 174.8 | no |
 | integrator_pm | at least 60 deg | 92.60 | 92.61 | 92.62 | yes |
@@ -58,15 +57,19 @@ a bypass and a fast-filter span of sixteen clock edges each.
 | trim_dnl (own row) | at most 0.5 LSB | 0.007 | 0.033 | 0.087 | yes |
 | track_lag (own row) | at most 0.1 mV | 0.016 | 0.040 | 0.006 | yes |
 | vo_margin (own row) | at least 50 mV | 76.9 | 102.2 | 42.6 | no |
-| startup_vref_late (own row, outside CI since) | at most 80 cycles | | 17 | | yes |
+| startup_vref_late (own row, outside CI) | at most 80 cycles | | 17 (CI run of commit 156bac5) | | yes |
 | temp_drift (stretch, tt, outside CI) | -1 to 1 % | not run on this session's benches | | | |
 | model, logic, flow rows | | not built | | | no |
 
 A blank cell is a row that the specification or the project sets at fewer corners. The block
-rows' figures at each corner are read from their run logs in the CI run's folder. The trim rows run at 1.8 V and 27 C at
-each corner's process. The VO floor that osc finds from its own sweep of the integrator OTA is
-0.383 V at tt, 0.342 V at ss_cold and 0.431 V at ff_hot. Rows not met or not built are listed,
-with their reasons, in `signoff/pending`, and the design failures met on the way are in
+rows' figures at each corner are read from their run logs in the CI run's folder. The trim rows
+run at 1.8 V and 27 C at each corner's process. The VO floor that osc finds from its own sweep
+of the integrator OTA is 0.383 V at tt, 0.342 V at ss_cold and 0.431 V at ff_hot. The trim
+bench's anchor at ff_hot (code 84) counted 14 clock edges in its bypass instead of 16: a latch
+of the bypass counter flips in the simulation when the step sequence falls badly, and
+`circuit::count_check` fails such a start rather than read it (`doc/failures.md`, "A latch of
+the bypass counter flipped in the simulation"). Rows not met or not built are listed, with
+their reasons, in `signoff/pending`, and the design failures met on the way are in
 `doc/failures.md`. The crossing runs are in `doc/crossings.md`.
 
 ## Commands
@@ -89,36 +92,40 @@ run folder, and the starts of one bench run side by side:
 
 | bench | starts at each corner | figures |
 |---|---|---|
-| osc | the own start (supply ramp from 0 V, EN pulsed during it, at the corner's code and supply, then stepped to the other two supplies), code 0, code 127; one plain start from EN in a mismatch sample | freq_mhz, rc_err_pct, idd_ua, startup_cycles, supply_shift_pct, range_up_pct, range_down_pct, vo_margin_mv |
+| osc | the own start (supply ramp from 0 V, EN pulsed during it, at the corner's code and supply), plain starts from EN at the other two supply levels, code 0, code 127; one plain start from EN in a mismatch sample | freq_mhz, rc_err_pct, idd_ua, startup_cycles, supply_shift_pct, range_up_pct, range_down_pct, vo_margin_mv |
 | trim | the anchor c0 and c0 + 1 at 1.8 V and 27 C, then any other code that the search returns | freq_err_pct |
 | jitter, vi, integ, cmp, track | block runs | the block rows |
 
 ### Run time
 
-The CI run took 121 minutes of wall time on 8 cores (AMD EPYC), 119 of them in the spec check.
-signoff runs eight bench runs at a time in the order of the rows, and a bench that runs several
-starts side by side holds one of the eight, so the run had 12 to 21 ngspice processes on the
-eight cores for most of its time. The CPU minutes below are the children's CPU time that each
-bench's runs wrote to their `NAME.cpu` files. Two hand-run decks (about 25 CPU-minutes) ran beside
-it for 40 minutes.
+The CI run took 91.4 minutes of wall time on 8 cores (AMD EPYC), 91.3 of them in the spec
+check. signoff runs eight bench runs at a time in the order of the rows, and a bench that runs
+several starts side by side holds one of the eight, so without a limit some twenty ngspice
+processes shared the eight cores in the CI run of commit 156bac5, and each start cost twice the
+CPU time. Every ngspice of every bench now first takes one of as many slots as the machine has
+cores (lock files under `build/ngspice-slots` that hold nothing), so at most eight starts run at
+once, beside the few decks that signoff runs itself. The CPU minutes below are the children's
+CPU time that each bench's runs wrote to their `NAME.cpu` files. Nothing else ran beside it.
 
 | bench | starts a corner | CPU minutes in all |
 |---|---|---|
-| osc | 5 at each corner (132.5, 143.2 and 140.0), and 1 in each of 8 mismatch samples at tt (21 to 27 each, 195 in all) | 613 |
-| trim | 2 at each corner, no third start needed | 159 |
-| startup_late | 1, at ss_cold (outside CI since) | 23 |
-| jitter | block runs | 10 |
-| vi, integ, track | decks that signoff runs itself, so no CPU time is written; from their files' times they took about 1, 2 and 15 to 30 minutes of wall time each | |
-| faults | the trim_segment_swap patch and the vi bench | 4 s of wall time |
+| osc | 5 at each corner (109.6, 117.1 and 111.9), and 1 in each of 8 mismatch samples at tt (19.1 to 22.8 each, 169.3 in all) | 507.8 |
+| trim | 2 at each corner (43.3, 40.5 and 48.6), no third start needed | 132.4 |
+| jitter | block runs | 6 |
+| vi, integ, track | decks that signoff runs itself, so no CPU time is written; from their files' times they took about 1 to 10 minutes of wall time each | |
+| faults | the trim_segment_swap patch and the vi bench | 5 s of wall time |
 
-That is about 805 CPU-minutes in the command benches. A whole-circuit start costs about 18
-CPU-minutes on this machine with five runs at a time and 23 to 27 with twenty at a time. Beside
-the new starts, the old osc start of commit 82b4c85 took 37.0 CPU-minutes here, against 18.4 a
-start on the machine of that commit's README, so this machine is about twice as slow, and
-this run would be about 400 CPU-minutes there against 570 for commit 82b4c85 and a budget of
-250. The start with EN before VREF began last and ran alone at the end, so it now runs outside
-CI, which leaves about 108 minutes. The levers tried and measured are in `doc/failures.md`, "The
-sign-off run is longer than 60 minutes".
+That is about 646 CPU-minutes in the command benches, and a whole-circuit start cost 19 to 27
+CPU-minutes. This machine's speed varied through the day: the five starts of osc at tt took
+63.3 CPU-minutes (12.65 a start) in a `signoff sim` run at 01:25 (the deck of commit 043ceff)
+and 155.7 in one at 01:52 (the deck of this commit, two mismatch samples beside them, seven
+processes in all), and one 12 us hand-run deck took 86 s at 01:26 with eight processes and 160 s
+alone at 02:30. The CI run fell between the two. A schedule estimate (the runs in the order of
+the rows, eight slots) puts the same run at about 55 minutes at the fastest of those speeds and
+about 130 at the slowest; the
+budget of issue 13 (250 CPU-minutes where commit 82b4c85 took 570, 60 minutes on 8 cores) is
+not met, and ci_time stays listed. The levers tried and measured are in `doc/failures.md`,
+"The sign-off run is longer than 60 minutes".
 
 Outside CI: drift (three starts at tt), supply_code0 (two starts at ss_cold) and startup_late
 (one start at ss_cold), with

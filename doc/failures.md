@@ -456,6 +456,38 @@ after the span where a start has settled, against 28.5), and the trim bench's li
 beside its anchor. Supply steps inside one start were tried and dropped (below). The CPU time
 of the CI run that followed is in the README.
 
+Attempt on 2026-12-27 (fourth session), measured before changing, on one machine (8 cores):
+
+- The five starts of osc at tt (the deck of commit 043ceff, `signoff sim`, with three hand-run
+  12 us decks beside them, eight processes in all) took 63.3 CPU-minutes, 12.65 a start, and
+  gave the CI run's figures again (1.007276 MHz, 39.484% and 52.893%). The same five starts took
+  132.5 CPU-minutes in the CI run of commit 156bac5, where some twenty ngspice processes shared
+  the eight cores. Sharing, not the starts, doubled the CPU time.
+- Where a start's time points go, from hand-run 12 us decks at tt (code 44) with the phase
+  nodes saved: about 2250 points a period in the bypass, and in each half period about 85 at the
+  comparator's edge, 350 in the 2.5 ns after it (toggle, delay chain, phase gates, counter), 50
+  at the gap's two receivers, 70 at the comparator's falling edge near 82 ns, 230 near 107 ns
+  (d6 to d9 and the stop's phase gates) and 190 on the ramp at the 2 ns limit. The step is about
+  5 ps wherever anything switches, so a delay costs the time that it keeps the logic busy.
+- Fewer switching stages in the delays (hand-run 12 us decks, points a period in the bypass at
+  tt): with d1, d2, d4, d8 and d9 as buf_1 2002 against 2252 (-11%; -8% over the first 12 to 14
+  us at ss_cold and ff_hot), with the same reset-to-mux (0.51 ns), steering (0.74 ns) and
+  bottom-plate-to-track (0.46 ns) spacings, but dump only 0.22 ns after track at ff_hot instead
+  of 0.58; with all eight delay gates as buf_1 1875 (-17%), but the bottom plate opened only
+  0.09 ns before the track switch at tt. Neither is taken: the second breaks the sample's order,
+  and the first saves less than the machine's speed varies and would need its own runs at every
+  corner.
+- A 3 ns and a 4 ns step limit (hand-run starts at tt, 42 us) miscounted the bypass counter
+  ("A latch of the bypass counter flipped in the simulation", below).
+- The machine's speed varies through the day: the same 12 us deck (15276 time points) took 86 s
+  at 01:26 with eight processes, 160 s alone at 02:30 and 208 s at 02:53 beside one other run;
+  the five plain starts of osc at tt took 155.7 CPU-minutes (31 a start) at 01:52 to 02:28 with
+  seven processes.
+
+Taken: every ngspice of every bench first takes one of as many slots (lock files under
+`build/ngspice-slots`) as the machine has cores, so that the starts never outnumber the cores.
+The CPU time of the CI run that followed is in the README.
+
 ## The trim range fell short at ss_cold and ff_hot
 
 In the CI run of commit 5a4b497 trim_range_up at ss_cold was 6.83% against 20%. The string's
@@ -561,19 +593,43 @@ at 1.98 V (1.001873 MHz, start-up 21 cycles, rc_err -0.306%) and code 127 (range
 as before, and code 0 still 0.032% apart at the cap of 40 periods and closing by about 0.003% a period,
 so the cap is now 50.
 
-## A stop inside the count upset the bypass counter
+## A latch of the bypass counter flipped in the simulation
 
 In the CI run of commit 156bac5 mismatch sample 2 failed: its fast-filter span ended 13 clock
 edges after the bypass instead of 16, so the deck's period estimate, taken from the span, was
 20% short, the first run-on stop came before the edges that it waited for, and a `meas` failed,
-which fails the start. The deck stops and resumes when FAST rises, while the counter's
-flip-flops are switching. The same deck of sample 2 run by hand for 38 us without any stop (2 ns
-step limit) counted 16 and 16 edges, and every other start of that run passed the count check.
+which fails the start. The deck then stopped and resumed at 1 ns, when FAST rose and when it
+fell. A hand-run copy of sample 2 without any stop counted 16 and 16 edges, so the stop at
+FAST's rise, inside the count, was taken for the cause.
 
-Fix, written and run on a test deck but not yet in a CI run: the deck stops only when done2
-rises (the span's end, once nothing is left to count), the period of the run-on stops comes from
-the law's 2RC with 2% over, and each stop lands on a ramp rather than on the logic's edges.
-Until it is taken, function_mismatch stays listed with sample 2 unmeasured.
+It was not. On 2026-12-27 the deck was changed to stop only when done2 rises (the span's end)
+and to place the run-on stops from the law's 2RC, and `signoff sim` of osc at tt with two
+samples failed sample 2 again with 16 and 13 edges, with the same 1 ns stop at the start as
+before. The same deck re-run by hand with the counter's nodes saved (`tran` to done2, the same
+netlist, so the same mismatch draws) showed two counts go wrong in the span: after the rollover
+at 21.90 us the count read 2 instead of 1 one edge later, and at 32.92 us c1 rose by itself
+78 ns after its last clock edge, while its clock (c0n) and D stood still, at the time of the
+comparator's falling edge. A static latch that changes state between clock edges, with ideal
+supplies, is a Newton solution that jumped to the latch's other state in one time step, not a
+circuit event. A copy of the same deck with no stop at all (hand-run to 36 us) counted every
+edge: c3 rose on the 24th edge at 29.86 us, where the failing run had it at 28.86 us.
+
+So the counter's latches are marginal in the simulation: any change of the step sequence (a
+stop and resume, a looser truncation tolerance, a longer step limit) can flip one, and
+`circuit::count_check` is what catches it. Two more hand-run starts at tt (code 44, no
+mismatch) confirm it: with a 3 ns step limit c0 toggled 37 times for 36 clock edges and done2
+never rose in 42 us, and with 4 ns the span counted 18 edges.
+
+Taken: a plain start stops nowhere before done2 rises (the 1 ns stop that armed the old FAST
+stops is gone), and the own start stops only 0.2 us before EN's last rise, when no flip-flop
+switches. In the CI run of commit 1349c8f all eight samples then counted right and settled at
+once, sample 2 at 1.000696 MHz. But the trim bench's anchor at ff_hot (code 84, 1.8 V, 27 C), a
+plain start that no stop disturbs before done2, counted 14 edges in its bypass, so the trim row
+has no figure there. The latch's margin itself is not mended, and no bench setting can choose
+the starts in which it holds. A counter that tolerates a longer step (a flip-flop whose latch
+the simulator cannot flip in one step, or the count clocked from a node with a slower edge)
+would end these misses and also let the step limit grow; it is left for the phase logic's next
+revision, with the trim row listed.
 
 ## The own start from 0 V reads lower at ss_cold
 
