@@ -88,7 +88,9 @@ A stretch that reaches that cap gives no figure, and its windows are printed. Ev
 also show a bypass and a fast-filter span of exactly sixteen clock edges each.
 
 Benches share no results. Each bench simulates every start that its figures need in its own
-run folder, and the starts of one bench run side by side:
+run folder, and the starts of one bench run side by side, each once it holds one of the
+machine's core slots (below); a deck stops and resumes only where no flip-flop switches (when
+done2 rises, and before EN's last rise in the own start):
 
 | bench | starts at each corner | figures |
 |---|---|---|
