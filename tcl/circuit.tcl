@@ -57,10 +57,11 @@ proc circuit::check {name} {
 # Every ngspice of every bench first takes one of as many slots as the machine has cores, a
 # lock file under build/ngspice-slots that holds nothing. signoff runs eight bench runs at a
 # time and osc runs five starts side by side, so without the slots some twenty starts shared
-# the eight cores of the CI run of commit 156bac5, and each cost about a third more CPU time
-# than with five at a time (README, "Run time"). A start that waits for a slot polls every two
-# seconds; the locks go with their processes, so a crash leaves none behind. nproc is asked
-# without OMP_NUM_THREADS, which signoff sets to 1 for every tool and which nproc obeys.
+# the eight cores of the CI run of commit 156bac5, and the same five starts of osc at tt then
+# cost twice the CPU time that they cost with eight at a time (README, "Run time"). A start
+# that waits for a slot polls every two seconds; the locks go with their processes, so a crash
+# leaves none behind. nproc is asked without OMP_NUM_THREADS, which signoff sets to 1 for every
+# tool and which nproc obeys.
 proc circuit::run {names} {
     variable dir
     variable root
