@@ -13,11 +13,11 @@ foreach temperature $temperatures {
         [list before "option temp=$temperature"]
     lappend names $name
 }
-circuit::run $names
+set read [circuit::starts $names]
 
 set frequencies {}
 foreach name $names temperature $temperatures {
-    set start [circuit::read_start $name]
+    set start [dict get $read $name]
     if {[dict exists $start unsettled]} {
         puts "$name: [dict get $start unsettled]"
         puts "freq_pct: not measured, $name did not settle"

@@ -14,12 +14,10 @@ set record [circuit::record $law $code]
 # EN rises for good at 3 us, after a pulse during the supply ramp; start-up counts from there.
 set enable 3e-6
 set level(own) $circuit::vdd
-set from(own) 0
 if {[circuit::sample]} {
     circuit::prepare own $code [circuit::rc $law $code] $record
     set names own
 } else {
-    set from(own) $enable
     circuit::prepare own $code [circuit::rc $law $code] [expr {$record + $enable}] [dict create uic uic enable $enable \
         supply "pwl(0 0 2u {vdd})" \
         en "pwl(0 0 0.8u 0 0.802u {vdd} 1.3u {vdd} 1.302u 0 3u 0 3.002u {vdd})"]
@@ -28,24 +26,21 @@ if {[circuit::sample]} {
         if {$supply != $circuit::vdd} {
             set name level_[string map {. p} $supply]
             set level($name) $supply
-            set from($name) 0
             circuit::prepare $name $code [circuit::rc $law $code] $record [list supply "{$supply + 0}" half [expr {$supply / 2}]]
             lappend names $name
         }
     }
     foreach fast_or_slow {0 127} {
         set level(code_$fast_or_slow) $circuit::vdd
-        set from(code_$fast_or_slow) 0
         circuit::prepare code_$fast_or_slow $fast_or_slow [circuit::rc $law $fast_or_slow] \
             [circuit::record $law $fast_or_slow]
         lappend names code_$fast_or_slow
     }
 }
-circuit::run $names
+array set start [circuit::starts $names]
 
 # READING
 foreach name $names {
-    set start($name) [circuit::read_start $name $level($name) $from($name)]
     if {[dict exists $start($name) unsettled]} {
         puts "$name: [dict get $start($name) unsettled]"
     } else {

@@ -9,8 +9,7 @@ set code [circuit::nearest_code $law $circuit::period]
 set from 4e-6
 circuit::prepare late $code [circuit::rc $law $code] [expr {[circuit::record $law $code] + $from}] \
     [dict create en "pwl(0 0 0.5u 0 0.502u {vdd})" vref "pwl(0 0 2u 0 4u 0.6)" enable $from]
-circuit::run late
-set start [circuit::read_start late {} $from]
+set start [dict get [circuit::starts late] late]
 
 puts "code = $code"
 if {[dict exists $start unsettled]} {

@@ -8,10 +8,9 @@ foreach level {1.8 1.62} {
     circuit::prepare level_[string map {. p} $level] 0 [circuit::rc $law 0] [circuit::record $law 0] \
         [list supply "{$level + 0}" half [expr {$level / 2}]]
 }
-circuit::run {level_1p8 level_1p62}
+array set start [circuit::starts {level_1p8 level_1p62}]
 
 foreach name {level_1p8 level_1p62} {
-    set start($name) [circuit::read_start $name [string map {p .} [string range $name 6 end]]]
     if {[dict exists $start($name) unsettled]} {
         puts "$name: [dict get $start($name) unsettled]"
         puts "shift_pct: not measured, $name did not settle"

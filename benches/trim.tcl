@@ -17,9 +17,9 @@ proc transistors {law codes} {
         circuit::prepare trim_$code $code [circuit::rc $law $code] [circuit::record $law $code]
         lappend names trim_$code
     }
-    circuit::run $names
+    set read [circuit::starts $names]
     foreach code $codes {
-        set start($code) [circuit::read_start trim_$code]
+        set start($code) [dict get $read trim_$code]
         if {[dict exists $start($code) unsettled]} {
             puts "code $code: [dict get $start($code) unsettled]"
         } else {

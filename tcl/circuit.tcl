@@ -11,6 +11,19 @@ namespace eval circuit {
     variable gap 10
     variable tolerance 0.00025
     variable cap 50
+    # The whole-circuit transients: the step limit, and the simulator's options for them. The
+    # kit's cell netlists give their inner nodes no junction area, so a latch node holds a
+    # fraction of a femtofarad, and in one long time step the simulator can land a latch in its
+    # other state: the bypass counter then miscounts. One femtofarad on every node, about the
+    # least that a drawn net has, keeps each latch where it was; with it the charge tolerance can
+    # be 1 fC at a 2 ns step limit, though not at 4 ns, and a start that still miscounts is
+    # simulated again at the strict tolerance of 0.1 fC (doc/failures.md, "A latch of the bypass
+    # counter flipped in the simulation").
+    variable step 2n
+    variable options "klu cshunt=1e-15 chgtol=1e-15"
+    variable strict "klu cshunt=1e-15 chgtol=1e-16"
+    # how each start was prepared, and the level and time from which it is read
+    variable decks {}
 }
 source [file join $circuit::root tcl measure.tcl]
 
@@ -67,7 +80,7 @@ proc circuit::run {names} {
     variable root
     set slots [file join $root build ngspice-slots]
     file mkdir $slots
-    # The CPU time of the starts goes into NAME.cpu, for the README's bench times. Standard
+    # The CPU time of the starts is added to NAME.cpu, for the README's bench times. Standard
     # output is line-buffered, so that ngspice's notes on the other stream cannot land inside
     # an echoed figure.
     set script {cd "$1" && slots="$2" && cpu="$3.cpu" && shift 2 && cores=$(env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc) &&
@@ -82,7 +95,7 @@ proc circuit::run {names} {
                 sleep 2
             done
         }
-        for name in "$@"; do start "$name" & done; wait; times > "$cpu"}
+        for name in "$@"; do start "$name" & done; wait; times >> "$cpu"}
     if {[catch {exec sh -c $script sh $dir $slots {*}$names} message]} {
         error "ngspice failed on $names: $message"
     }
@@ -193,8 +206,10 @@ proc circuit::rc {law code} {
 proc circuit::prepare {name code period limit {settings {}}} {
     variable root
     variable vdd
+    variable decks
+    dict set decks $name [list $code $period $limit $settings]
     set settings [dict merge [list supply "{vdd}" vref 0.6 en "pwl(0 0 20n 0 22n {vdd})" \
-        uic "" before "" half [expr {$vdd / 2}] enable 0] $settings]
+        uic "" before "" half [expr {$vdd / 2}] enable 0 options $circuit::options] $settings]
     dict with settings {}
     # The deck stops only where no flip-flop switches: when done2 rises, once the counter has
     # nothing left to count, and, for a start with an EN pulse, 0.2 us before EN's last rise,
@@ -203,11 +218,11 @@ proc circuit::prepare {name code period limit {settings {}}} {
     set saves "v(clk) i(vdd) v(xfix.xdut.vth) v(xfix.xdut.fast) v(xfix.xdut.vo) v(xfix.xdut.xphase.done2)"
     set done2 "stop when v(xfix.xdut.xphase.done2) > $half"
     if {$enable > 0} {
-        set arm "save $saves\nstop when time > [expr {$enable - 2e-7}]\ntran 2n $limit 0 2n $uic\n"
+        set arm "save $saves\nstop when time > [expr {$enable - 2e-7}]\ntran $circuit::step $limit 0 $circuit::step $uic\n"
         append arm "delete 7\n$done2\nresume"
         set span 8
     } else {
-        set arm "save $saves\n$done2\ntran 2n $limit 0 2n $uic"
+        set arm "save $saves\n$done2\ntran $circuit::step $limit 0 $circuit::step $uic"
         set span 7
     }
     write $name "
@@ -215,7 +230,7 @@ proc circuit::prepare {name code period limit {settings {}}} {
 .include [file join $root spice damclk.spice]
 .include [file join $root benches fixture.spice]
 .param code=$code
-.options klu
+.options $options
 
 Vdd vdd 0 $supply
 Vdrv vdrv 0 $supply
@@ -289,6 +304,52 @@ while tries < [expr {$cap + 20}]
   stop when time > \$&t_next
   resume
 end"
+}
+
+# Several starts side by side, each read after its span: a dict of read_start's dicts. A start
+# whose bypass counter miscounted is simulated once more at the strict charge tolerance, all
+# such starts side by side, and its first record is kept under NAME.miscounted.
+proc circuit::starts {names} {
+    variable decks
+    variable strict
+    variable dir
+    run $names
+    set result {}
+    set again {}
+    foreach name $names {
+        if {[catch {read_prepared $name} start options]} {
+            if {![string match "*the bypass counter gave*" $start]} {
+                return -options $options $start
+            }
+            puts "$start; simulated again at the strict charge tolerance"
+            foreach extension {sp log txt} {
+                file rename -force [file join $dir $name.$extension] \
+                    [file join $dir $name.miscounted.$extension]
+            }
+            lassign [dict get $decks $name] code period limit settings
+            prepare $name $code $period $limit [dict merge $settings [list options $strict]]
+            lappend again $name
+        } else {
+            dict set result $name $start
+        }
+    }
+    if {[llength $again]} {
+        run $again
+        foreach name $again {
+            dict set result $name [read_prepared $name]
+        }
+    }
+    return $result
+}
+
+# a start read at the level and from the time that it was prepared with
+proc circuit::read_prepared {name} {
+    variable decks
+    variable vdd
+    set settings [lindex [dict get $decks $name] 3]
+    set level [expr {[dict exists $settings half] ? 2 * [dict get $settings half] : $vdd}]
+    set enable [expr {[dict exists $settings enable] ? [dict get $settings enable] : 0}]
+    return [read_start $name $level $enable]
 }
 
 proc circuit::vectors {name} {

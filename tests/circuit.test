@@ -190,4 +190,113 @@ test count-error-2 {a span one edge long fails} -body {
     circuit::count_check own [clock_edges 50] 16.5e-6 33.5e-6
 } -returnCodes error -result {own: the bypass counter gave 16 and 17 clock edges, not 16 and 16}
 
+# STARTS READ, AND SIMULATED AGAIN AFTER A MISCOUNT
+
+# Stand-ins for the simulator and the reading: run writes a log and a record for each start and
+# notes what it ran; read_start fails a start named in ::miscount while its deck is at the loose
+# charge tolerance, and otherwise gives the level and the time that it was asked to read from.
+proc stand_in {} {
+    rename circuit::run circuit::run_kept
+    rename circuit::read_start circuit::read_start_kept
+    set ::ran {}
+    proc circuit::run {names} {
+        lappend ::ran $names
+        foreach name $names {
+            foreach extension {log txt} {
+                set channel [open [file join $circuit::dir $name.$extension] w]
+                puts $channel $name
+                close $channel
+            }
+        }
+    }
+    proc circuit::read_start {name level enable} {
+        set deck [file join $circuit::dir $name.sp]
+        if {$name in $::miscount && [string first $circuit::strict [read_text $deck]] < 0} {
+            error "$name: the bypass counter gave 15 and 17 clock edges, not 16 and 16"
+        }
+        return [dict create level $level enable $enable]
+    }
+}
+
+proc stand_in_ends {} {
+    rename circuit::run {}
+    rename circuit::read_start {}
+    rename circuit::run_kept circuit::run
+    rename circuit::read_start_kept circuit::read_start
+}
+
+proc read_text {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# the .options line of a deck
+proc options_of {path} {
+    regexp -line {^\.options (.*)$} [read_text $path] -> options
+    return $options
+}
+
+test starts-1 {a miscounted start runs once more at the strict tolerance, its first files kept} -setup {
+    set root [tcltest::makeDirectory starts1]
+    set ::env(SIGNOFF_NETLIST) $::env(SIGNOFF_HEADER)
+    stand_in
+    set ::miscount beta
+} -body {
+    set folder [bench_folder $root osc]
+    circuit::prepare alpha 64 1e-6 40e-6
+    circuit::prepare beta 64 1e-6 40e-6 [list supply "{1.62 + 0}" half 0.81 enable 3e-6]
+    set read [circuit::starts {alpha beta}]
+    list $::ran [dict get $read alpha] [dict get $read beta] \
+        [expr {[options_of [file join $folder alpha.sp]] eq $circuit::options}] \
+        [expr {[options_of [file join $folder beta.sp]] eq $circuit::strict}] \
+        [expr {[options_of [file join $folder beta.miscounted.sp]] eq $circuit::options}] \
+        [read_text [file join $folder beta.miscounted.log]]
+} -cleanup {
+    stand_in_ends
+    tcltest::removeDirectory starts1
+} -result {{{alpha beta} beta} {level 1.8 enable 0} {level 1.62 enable 3e-6} 1 1 1 {beta
+}}
+
+test starts-2 {a start that fails otherwise is not simulated again, and its error stands} -setup {
+    set root [tcltest::makeDirectory starts2]
+    set ::env(SIGNOFF_NETLIST) $::env(SIGNOFF_HEADER)
+    stand_in
+    set ::miscount {}
+    rename circuit::read_start circuit::read_start_counting
+    proc circuit::read_start {name level enable} {
+        error "$name: the bypass or the fast-filter span never ends in the record"
+    }
+} -body {
+    bench_folder $root osc
+    circuit::prepare alpha 64 1e-6 40e-6
+    list [catch {circuit::starts alpha} message] $message $::ran
+} -cleanup {
+    rename circuit::read_start {}
+    rename circuit::read_start_counting circuit::read_start
+    stand_in_ends
+    tcltest::removeDirectory starts2
+} -result {1 {alpha: the bypass or the fast-filter span never ends in the record} alpha}
+
+test starts-3 {a start that miscounts again at the strict tolerance fails} -setup {
+    set root [tcltest::makeDirectory starts3]
+    set ::env(SIGNOFF_NETLIST) $::env(SIGNOFF_HEADER)
+    stand_in
+    set ::miscount {}
+    rename circuit::read_start circuit::read_start_counting
+    proc circuit::read_start {name level enable} {
+        error "$name: the bypass counter gave 16 and 15 clock edges, not 16 and 16"
+    }
+} -body {
+    bench_folder $root osc
+    circuit::prepare alpha 64 1e-6 40e-6
+    list [catch {circuit::starts alpha} message] $message $::ran
+} -cleanup {
+    rename circuit::read_start {}
+    rename circuit::read_start_counting circuit::read_start
+    stand_in_ends
+    tcltest::removeDirectory starts3
+} -result {1 {alpha: the bypass counter gave 16 and 15 clock edges, not 16 and 16} {alpha alpha}}
+
 cleanupTests
