@@ -14,14 +14,14 @@ namespace eval circuit {
     # The whole-circuit transients: the step limit, and the simulator's options for them. The
     # kit's cell netlists give their inner nodes no junction area, so a latch node holds a
     # fraction of a femtofarad, and in one long time step the simulator can land a latch in its
-    # other state: the bypass counter then miscounts. One femtofarad on every node, about the
-    # least that a drawn net has, keeps each latch where it was; with it the charge tolerance can
-    # be 1 fC at a 2 ns step limit, though not at 4 ns, and a start that still miscounts is
-    # simulated again at the strict tolerance of 0.1 fC (doc/failures.md, "A latch of the bypass
-    # counter flipped in the simulation").
+    # other state: the bypass counter then miscounts. Two femtofarads on every node, about what a
+    # drawn latch node has in its diffusions and wire alone, keep each latch where it was; with
+    # them the charge tolerance can be 1 fC at a 2 ns step limit, though not at 4 ns, and a start
+    # that still miscounts is simulated again at the strict tolerance of 0.1 fC (doc/failures.md,
+    # "A latch of the bypass counter flipped in the simulation").
     variable step 2n
-    variable options "klu cshunt=1e-15 chgtol=1e-15"
-    variable strict "klu cshunt=1e-15 chgtol=1e-16"
+    variable options "klu cshunt=2e-15 chgtol=1e-15"
+    variable strict "klu cshunt=2e-15 chgtol=1e-16"
     # how each start was prepared, and the level and time from which it is read
     variable decks {}
 }
