@@ -368,7 +368,13 @@ apart from the plan's first review above).
        3 and 4 ns step limits, spans of eight cycles and supply steps inside one start were
        tried and broke the counter or the settling; fewer switching stages in the phase logic's
        delays saved 8% to 17% of the time points and were not taken (``doc/failures.md``).
-     - The CI run; ``tests/circuit.test`` (RUNS: a deck waits while every slot is held);
+       Last, the cause of the counter's misses (the kit's cells give their latch nodes no
+       junction charge) was found, and 2 fF on every node let the charge tolerance rise from
+       0.1 to 1 fC: about 24% fewer time points a start, every start at tt counted right in a
+       ``signoff sim`` run, and a start that still miscounts is simulated again at 0.1 fC.
+     - The CI run; ``tests/circuit.test`` (RUNS: a deck waits while every slot is held;
+       STARTS READ, AND SIMULATED AGAIN AFTER A MISCOUNT: a miscounted start runs again at the
+       strict tolerance, other failures stand);
        ``circuit::count_check`` fails any start whose bypass counter did not count 16 and 16
        clock edges.
    * - R6

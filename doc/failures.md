@@ -631,6 +631,36 @@ the simulator cannot flip in one step, or the count clocked from a node with a s
 would end these misses and also let the step limit grow; it is left for the phase logic's next
 revision, with the trim row listed.
 
+The cause, found on 2026-12-27 (fifth and sixth sessions): the kit's cell netlists
+(`sky130_fd_sc_hd.spice`) give their transistors no drain or source area or perimeter, so the
+storage nodes of the dfrbp_1 latches carry no junction charge, only the next gates' and the
+overlaps', a fraction of a femtofarad, and one long time step can carry a latch to its other
+state. Runs, hand-run or by `signoff sim`, each ngspice on one thread:
+
+| settings (2 ns step limit, KLU) | runs | count | time points | verdict |
+|---|---|---|---|---|
+| 0.1 fC, no added capacitance (the CI run's) | trim anchor, ff_hot, code 84 | 14 in the bypass | | the miss |
+| 1 fF on every node (`cshunt`), 0.1 fC | the same deck | 16 and 16 | | the period 0.20% shorter at ff_hot, 0.18% at tt |
+| 1 fF, 1 fC | osc at tt with samples, five starts | sample 1 counted 16 and 14 | 73000 to 76000, against about 105000 at 0.1 fC | 30% fewer points, one start in five miscounted |
+| 1 fF with a 4 ns step limit, or 10 fC, or `trtol=2` | hand-run starts at tt | miscounted | | broken |
+| 1 fF, 0.3 fC | `signoff sim` osc at tt, 4 samples (run b) | 16 and 16 in the four samples; the plain starts were not read, because code 127 was stopped once run a had ended | samples 91900 to 92600, own 93600, code 0 116300 | 12% fewer points |
+| 2 fF, 1 fC | `signoff sim` osc at tt, 4 samples (run a) | 16 and 16 in all nine | samples 79300 to 79800, own 81500, code 0 97600, code 127 94600 | about 24% fewer points than at 0.1 fC, taken |
+
+Runs a and b were side by side on 8 cores, sixteen processes at a time, so their CPU times
+(16.6 to 16.9 CPU-minutes a sample in a, 18.7 to 18.9 in b) compare with each other and not
+with the CI runs. Sample 1, which miscounted at 1 fF and 1 fC, read 1.010745 MHz in run a and
+1.008893 MHz in run b: each femtofarad on the logic's nodes shortens the period by about 0.18%
+(the comparator's and the phase logic's delays are part of it), and in run a the supply current
+at tt read 19.81 uA against 19.42 in the CI run of commit 1349c8f without it. A drawn latch node
+has about that much in its diffusions and wire, so the figures with 2 fF are the nearer ones
+and the drawn blocks will move them further.
+
+Taken in commit 53a36d2: every whole-circuit start adds 2 fF on every node and runs at a charge
+tolerance of 1 fC (`circuit::options`). A start that still miscounts is simulated once more, by
+itself, at 0.1 fC (`circuit::strict`), and its first files stay in the run folder as
+`NAME.miscounted.*` (`circuit::starts`, tests starts-1 to starts-3). The CI run that followed
+is in the README.
+
 ## The own start from 0 V reads lower at ss_cold
 
 In the same CI run the own start at ss_cold (supply ramp from 0 V, EN pulsed, code 20) read
