@@ -67,15 +67,18 @@ proc circuit::check {name} {
     return $output
 }
 
-# Every ngspice of every bench first takes one of as many slots as the machine has cores, a
-# lock file under build/ngspice-slots that holds nothing. signoff runs eight bench runs at a
-# time and osc runs five starts side by side, so without the slots some twenty starts shared
-# the eight cores of the CI run of commit 156bac5, and the same five starts of osc at tt then
-# cost twice the CPU time that they cost with eight at a time (README, "Run time"). A start
-# that waits for a slot polls every two seconds; the locks go with their processes, so a crash
+# Every whole-circuit start first takes one of as many slots as the machine has cores, a lock
+# file under build/ngspice-slots that holds nothing. signoff runs eight bench runs at a time
+# and osc runs five starts side by side, so without the slots some twenty starts shared the
+# eight cores of the CI run of commit 156bac5, and the same five starts of osc at tt then cost
+# twice the CPU time that they cost with eight at a time (README, "Run time"). A start that
+# waits for a slot polls every two seconds; the locks go with their processes, so a crash
 # leaves none behind. nproc is asked without OMP_NUM_THREADS, which signoff sets to 1 for every
-# tool and which nproc obeys.
-proc circuit::run {names} {
+# tool and which nproc obeys. A single short deck (circuit::simulate: the string's operating
+# point, the floor sweep, the jitter bench's runs, seconds to two CPU-minutes each) runs at
+# once beside the starts: in the CI run of commit 53a36d2 the jitter bench at tt waited 27
+# minutes for its first slot behind the starts and ran out of its bench's time.
+proc circuit::run {names {queue 1}} {
     variable dir
     variable root
     set slots [file join $root build ngspice-slots]
@@ -83,8 +86,12 @@ proc circuit::run {names} {
     # The CPU time of the starts is added to NAME.cpu, for the README's bench times. Standard
     # output is line-buffered, so that ngspice's notes on the other stream cannot land inside
     # an echoed figure.
-    set script {cd "$1" && slots="$2" && cpu="$3.cpu" && shift 2 && cores=$(env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc) &&
+    set script {cd "$1" && slots="$2" && queue="$3" && cpu="$4.cpu" && shift 3 && cores=$(env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc) &&
         start() {
+            if [ "$queue" = 0 ]; then
+                stdbuf -oL ngspice -b "$1.sp" > "$1.log" 2>&1
+                return 0
+            fi
             while :; do
                 slot=1
                 while [ $slot -le $cores ]; do
@@ -96,7 +103,7 @@ proc circuit::run {names} {
             done
         }
         for name in "$@"; do start "$name" & done; wait; times >> "$cpu"}
-    if {[catch {exec sh -c $script sh $dir $slots {*}$names} message]} {
+    if {[catch {exec sh -c $script sh $dir $slots $queue {*}$names} message]} {
         error "ngspice failed on $names: $message"
     }
     return [lmap name $names {check $name}]
@@ -104,7 +111,7 @@ proc circuit::run {names} {
 
 proc circuit::simulate {name text} {
     write $name $text
-    return [lindex [run [list $name]] 0]
+    return [lindex [run [list $name] 0] 0]
 }
 
 proc circuit::figure {output name} {

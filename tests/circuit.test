@@ -93,6 +93,29 @@ test run-3 {a deck waits while every core's slot is held, and runs once one is f
     tcltest::removeDirectory run3
 } -result {1 1}
 
+test run-4 {a single short deck runs at once while every core's slot is held} -setup {
+    set root [tcltest::makeDirectory run4]
+    set ::env(SIGNOFF_NETLIST) $::env(SIGNOFF_HEADER)
+    set slots [file join $circuit::root build ngspice-slots]
+    file mkdir $slots
+    set cores [exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc]
+    set holders {}
+    for {set slot 1} {$slot <= $cores} {incr slot} {
+        lappend holders [exec flock [file join $slots $slot] sleep 3 &]
+    }
+    after 300
+} -body {
+    bench_folder $root first
+    set begun [clock milliseconds]
+    set log [circuit::simulate alpha [rc_deck alpha 1n]]
+    list [tau_is $log 1e-6] [expr {[clock milliseconds] - $begun < 2000}]
+} -cleanup {
+    foreach holder $holders {
+        catch {exec kill $holder}
+    }
+    tcltest::removeDirectory run4
+} -result {1 1}
+
 # MISMATCH SAMPLES
 
 test sample-1 {an empty seed is a plain run} -body {

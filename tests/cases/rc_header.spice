@@ -1,2 +1,2 @@
-* header for the shared-start tests: no models, one option
+* header for the run tests: no models, one option
 .option reltol=1e-3
