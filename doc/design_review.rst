@@ -347,8 +347,9 @@ apart from the plan's first review above).
        0.025%, capped 50 periods after the first reading (code 0 at ff_hot was still 0.032%
        apart at 40).
      - ``tests/measure.test`` (RUN-ON WINDOWS) and ``tests/circuit.test`` (READING WINDOWS);
-       ``osc`` with its eight samples (all eight settled at once in the CI run of commit
-       1349c8f; the trim bench's anchor at ff_hot failed its count there, ``doc/failures.md``).
+       ``osc`` with its eight samples (all eight settled at once in the CI runs of commits
+       1349c8f and 9c3a060; code 0 needed 20, 14 and 31 periods of run-on at tt, ss_cold and
+       ff_hot in the second).
    * - R4
      - The threshold margin read VTH against a fixed 0.4 V floor.
      - Serious
@@ -363,16 +364,21 @@ apart from the plan's first review above).
      - Three changes measured side by side on one machine and taken (KLU, a 2 ns step limit, the
        counter stopped after the span); the trim check's likely code run beside the anchor;
        records that end once settled. Then the largest: the same five starts cost twice the CPU
-       time with twenty processes on eight cores as with eight, so every ngspice of every bench
-       now takes one of as many slots as the machine has cores. A looser truncation tolerance,
+       time with twenty processes on eight cores as with eight, so every whole-circuit start of
+       every bench now takes one of as many slots as the machine has cores (a single short deck
+       runs beside them). A looser truncation tolerance,
        3 and 4 ns step limits, spans of eight cycles and supply steps inside one start were
        tried and broke the counter or the settling; fewer switching stages in the phase logic's
        delays saved 8% to 17% of the time points and were not taken (``doc/failures.md``).
        Last, the cause of the counter's misses (the kit's cells give their latch nodes no
        junction charge) was found, and 2 fF on every node let the charge tolerance rise from
        0.1 to 1 fC: about 24% fewer time points a start, every start at tt counted right in a
-       ``signoff sim`` run, and a start that still miscounts is simulated again at 0.1 fC.
-     - The CI run; ``tests/circuit.test`` (RUNS: a deck waits while every slot is held;
+       ``signoff sim`` run, and a start that still miscounts is simulated again at 0.1 fC. The
+       CI run of commit 9c3a060 took 68.5 minutes and 434.9 CPU-minutes on 8 cores (646 before),
+       over 60 and under 80: ci_time stays listed, with the order in which starts take the
+       slots named as the next lever.
+     - The CI run; ``tests/circuit.test`` (RUNS: a start waits while every slot is held, a
+       single short deck runs at once;
        STARTS READ, AND SIMULATED AGAIN AFTER A MISCOUNT: a miscounted start runs again at the
        strict tolerance, other failures stand);
        ``circuit::count_check`` fails any start whose bypass counter did not count 16 and 16

@@ -25,16 +25,14 @@ VREF -> filter -+-> vi_ota -> pass device + Rdeg(code) -> trim string R(code) ->
 
 ## Results
 
-Every figure below is from the schematic with junction areas and estimated wire loads between
-the blocks (no block is drawn yet), from one run of `.ci/run` on a clean clone of commit
-1349c8f with an empty HOME and `../shared` beside it, started on 2026-12-27 at 03:09 (the CI
-run). It ended after 91.4 minutes on 8 cores with SIGNOFF FAIL: 13 of the 22 items of the spec
-check passed, and the trim row had no figure at ff_hot, because that start's bypass counter
-miscounted (below), which `signoff/pending` did not list then. The commit after it lists that
-row and takes out function_mismatch, which the run met, and changes only `doc/`, this file and
-`signoff/pending`; no circuit, bench or deck changed, so the same run now ends SIGNOFF OPEN.
-It is not a sign-off, and it is over the 60 minutes that the project allows (ci_time in the
-list). Jitter figures are estimates from .noise and kT/C terms.
+Every figure below is from the schematic with junction areas, estimated wire loads between the
+blocks and 2 fF on every node of the whole-circuit starts (no block is drawn or extracted yet),
+from one run of `.ci/run` on a clean clone of commit 9c3a060 with an empty HOME and `../shared`
+beside it, started on 2026-12-27 at 12:03 (the CI run). It ended after 68.5 minutes on 8 cores
+with SIGNOFF OPEN: 12 of the 21 items of the spec check passed, and every item that failed is
+listed in `signoff/pending`. It is not a sign-off, and it is over the 60 minutes that the
+project allows (ci_time in the list). The commit after it changes only `doc/`, this file and
+`signoff/pending`. Jitter figures are estimates from .noise and kT/C terms.
 
 Every whole-circuit start reads its frequency after the fast-filter span, once two windows of
 two periods ten periods apart agree within 0.025% (run on for up to 50 periods), and must show
@@ -42,34 +40,38 @@ a bypass and a fast-filter span of sixteen clock edges each.
 
 | row | limit | tt | ss_cold | ff_hot | met |
 |---|---|---|---|---|---|
-| function_tt (osc.freq_mhz) | 0.95 to 1.05 MHz | 1.007273 | | | yes |
-| function_mismatch, 8 samples | 0.95 to 1.05 MHz | 1.007172, 1.000696, 0.997069, 1.006108, 1.001591, 1.005486, 1.002166, 1.015932 | | | yes |
-| function (osc.rc_err_pct) | -5 to 5 % | -0.451 | -0.178 | -0.306 | yes |
-| supply_current (osc.idd_ua) | at most 20 uA | 19.42 | | | yes |
+| function_tt (osc.freq_mhz) | 0.95 to 1.05 MHz | 1.010782 | | | yes |
+| function_mismatch, 8 samples | 0.95 to 1.05 MHz | 1.010745, 1.004226, 1.000566, 1.009683, 1.005143, 1.009002, 1.005735, 1.019584 | | | yes |
+| function (osc.rc_err_pct) | -5 to 5 % | -0.797 | -0.511 | -0.700 | yes |
+| supply_current (osc.idd_ua) | at most 20 uA | 19.81 | | | yes |
 | trim_range_down (osc.range_down_pct) | at least 20 % | 39.48 | 50.84 | 22.84 | yes |
-| trim_range_up (osc.range_up_pct) | at least 20 % | 52.89 | 24.21 | 94.80 | yes |
-| trim (trim.freq_err_pct) | -0.4 to 0.4 % | -0.050 (code 45) | +0.093 (code 18) | no figure: the anchor's count failed | no |
-| supply (osc.supply_shift_pct) | -0.5 to 0.5 % | +0.012 | -0.136 | +0.014 | yes |
-| startup (osc.startup_cycles) | at most 80 cycles | 14 | 18 | 21 | yes |
+| trim_range_up (osc.range_up_pct) | at least 20 % | 52.90 | 24.21 | 94.79 | yes |
+| trim (trim.freq_err_pct) | -0.4 to 0.4 % | +0.303 (code 45) | +0.410 (code 18) | -0.151 (code 86) | no |
+| supply (osc.supply_shift_pct) | -0.5 to 0.5 % | +0.013 | -0.122 | +0.011 | yes |
+| startup (osc.startup_cycles) | at most 80 cycles | 15 | 18 | 21 | yes |
 | jitter (estimate) | at most 150 ppm | 152.6 | 143.2 | 174.8 | no |
 | integrator_pm | at least 60 deg | 92.60 | 92.61 | 92.62 | yes |
 | vi_pm | at least 60 deg | 88.98 | 88.64 | 89.89 | yes |
 | trim_dnl (own row) | at most 0.5 LSB | 0.007 | 0.033 | 0.087 | yes |
 | track_lag (own row) | at most 0.1 mV | 0.016 | 0.040 | 0.006 | yes |
-| vo_margin (own row) | at least 50 mV | 76.9 | 102.2 | 42.6 | no |
+| vo_margin (own row) | at least 50 mV | 71.9 | 96.8 | 38.0 | no |
 | startup_vref_late (own row, outside CI) | at most 80 cycles | | 17 (CI run of commit 156bac5) | | yes |
 | temp_drift (stretch, tt, outside CI) | -1 to 1 % | not run on this session's benches | | | |
 | model, logic, flow rows | | not built | | | no |
 
 A blank cell is a row that the specification or the project sets at fewer corners. The block
-rows' figures at each corner are read from their run logs in the CI run's folder. The trim rows
-run at 1.8 V and 27 C at each corner's process. The VO floor that osc finds from its own sweep
-of the integrator OTA is 0.383 V at tt, 0.342 V at ss_cold and 0.431 V at ff_hot. The trim
-bench's anchor at ff_hot (code 84) counted 14 clock edges in its bypass instead of 16: a latch
-of the bypass counter flips in the simulation when the step sequence falls badly, and
-`circuit::count_check` fails such a start rather than read it (`doc/failures.md`, "A latch of
-the bypass counter flipped in the simulation"). Rows not met or not built are listed, with
-their reasons, in `signoff/pending`, and the design failures met on the way are in
+rows' figures at each corner are read from the CI run's `values.csv`. The trim rows run at 1.8 V
+and 27 C at each corner's process. The VO floor that osc finds from its own sweep of the
+integrator OTA is 0.383 V at tt, 0.342 V at ss_cold and 0.431 V at ff_hot. The 2 fF on every
+node raised every frequency by 0.3% to 0.4% and the supply current at tt from 19.42 to 19.81 uA
+against the CI run of commit 1349c8f; a drawn node has about that much, so these are the nearer
+figures (`doc/failures.md`, "A latch of the bypass counter flipped in the simulation"). At
+ss_cold the trim's nearest code now lands 0.410% high, because a step of the linear string is
+0.98% there (`doc/failures.md`, "The trim row at ss_cold: a code step of 0.98%"). Mismatch
+sample 5 drew 20.06 uA; the supply-current row is judged at tt without mismatch only. The trim
+bench's check code 45 at tt miscounted at the loose charge tolerance and was simulated again at
+the strict one, as in every run of this deck. Rows not met or not built are listed, with their
+reasons, in `signoff/pending`, and the design failures met on the way are in
 `doc/failures.md`. The crossing runs are in `doc/crossings.md`.
 
 ## Commands
@@ -100,34 +102,31 @@ done2 rises, and before EN's last rise in the own start):
 
 ### Run time
 
-The CI run took 91.4 minutes of wall time on 8 cores (AMD EPYC), 91.3 of them in the spec
-check. signoff runs eight bench runs at a time in the order of the rows, and a bench that runs
-several starts side by side holds one of the eight, so without a limit some twenty ngspice
-processes shared the eight cores in the CI run of commit 156bac5, and each start cost twice the
-CPU time. Every ngspice of every bench now first takes one of as many slots as the machine has
-cores (lock files under `build/ngspice-slots` that hold nothing), so at most eight starts run at
-once, beside the few decks that signoff runs itself. The CPU minutes below are the children's
-CPU time that each bench's runs wrote to their `NAME.cpu` files. Nothing else ran beside it.
+The CI run took 68.5 minutes of wall time on 8 cores (AMD EPYC), 68.2 of them in the spec
+check. signoff runs eight bench runs at a time in the order of the rows, and every
+whole-circuit start of every bench first takes one of as many slots as the machine has cores
+(lock files under `build/ngspice-slots` that hold nothing), so at most eight starts run at
+once; a single short deck (the string's operating point, the floor sweep, the jitter bench's
+runs) runs at once beside them. The CPU minutes below are the children's CPU time that each
+bench's runs wrote to their `NAME.cpu` files. Nothing else ran beside it.
 
 | bench | starts a corner | CPU minutes in all |
 |---|---|---|
-| osc | 5 at each corner (109.6, 117.1 and 111.9), and 1 in each of 8 mismatch samples at tt (19.1 to 22.8 each, 169.3 in all) | 507.8 |
-| trim | 2 at each corner (43.3, 40.5 and 48.6), no third start needed | 132.4 |
-| jitter | block runs | 6 |
+| osc | 5 at each corner (70.4, 71.1 and 74.6 CPU-minutes with the string and floor decks), and 1 in each of 8 mismatch samples at tt (11.5 to 13.9 a start, 99.4 in all with their string and floor decks) | 315.5 |
+| trim | 2 at each corner, a third at ff_hot (code 86) and code 45 again at tt at the strict charge tolerance (46.7, 26.8 and 39.0) | 112.5 |
+| jitter | block runs | 6.9 |
 | vi, integ, track | decks that signoff runs itself, so no CPU time is written; from their files' times they took about 1 to 10 minutes of wall time each | |
 | faults | the trim_segment_swap patch and the vi bench | 5 s of wall time |
 
-That is about 646 CPU-minutes in the command benches, and a whole-circuit start cost 19 to 27
-CPU-minutes. This machine's speed varied through the day: the five starts of osc at tt took
-63.3 CPU-minutes (12.65 a start) in a `signoff sim` run at 01:25 (the deck of commit 043ceff)
-and 155.7 in one at 01:52 (the deck of this commit, two mismatch samples beside them, seven
-processes in all), and one 12 us hand-run deck took 86 s at 01:26 with eight processes and 160 s
-alone at 02:30. The CI run fell between the two. A schedule estimate (the runs in the order of
-the rows, eight slots) puts the same run at about 55 minutes at the fastest of those speeds and
-about 130 at the slowest; the
-budget of issue 13 (250 CPU-minutes where commit 82b4c85 took 570, 60 minutes on 8 cores) is
-not met, and ci_time stays listed. The levers tried and measured are in `doc/failures.md`,
-"The sign-off run is longer than 60 minutes".
+That is 434.9 CPU-minutes in the command benches, against 646 in the CI run of commit 1349c8f
+on the same machine: a whole-circuit start cost 11.5 to 13.9 CPU-minutes (the mismatch samples)
+where it cost 19 to 27. The time points a start fell by about a quarter at 1 fC with 2 fF on
+every node (runs a and b side by side, `doc/failures.md`); the rest of the difference is this
+machine's speed, which varies through the day, and the two cannot be told apart across runs. The tail of the run was the trim bench's third start at
+ff_hot, which began at 57 minutes because its first two starts took their slots 17 minutes
+apart. The budget of issue 13 (250 CPU-minutes where commit 82b4c85 took 570, 60 minutes on 8
+cores) is not met, and ci_time stays listed. The levers tried and measured are in
+`doc/failures.md`, "The sign-off run is longer than 60 minutes".
 
 Outside CI: drift (three starts at tt), supply_code0 (two starts at ss_cold) and startup_late
 (one start at ss_cold), with

@@ -488,6 +488,54 @@ Taken: every ngspice of every bench first takes one of as many slots (lock files
 `build/ngspice-slots`) as the machine has cores, so that the starts never outnumber the cores.
 The CPU time of the CI run that followed is in the README.
 
+Attempt on 2026-12-27 (sixth session): 2 fF on every node and a charge tolerance of 1 fC
+("A latch of the bypass counter flipped in the simulation", below). The CI run of commit
+53a36d2 (`.ci/run` on a clean clone, empty HOME, nothing else running, 8 cores) took 61.8
+minutes and 408 CPU-minutes in the command benches (osc 301.5, trim 102.5, jitter 4.3),
+against 646 in the CI run of commit 1349c8f: a whole-circuit start took 11.3 to 12.7
+CPU-minutes (the mismatch samples) where it took 19 to 27. One start of 29 miscounted (the
+trim bench's check code 45 at tt, 16 and 15 edges) and was simulated again at 0.1 fC, 17.4
+CPU-minutes that ended last, alone. The same run lost the jitter bench at tt to its time-out:
+its first deck waited 27 minutes for a core slot behind the starts (next entry).
+
+The CI run after that fix, of commit 9c3a060, took 68.5 minutes and 434.9 CPU-minutes (osc
+315.5, trim 112.5, jitter 6.9) and gave every figure of the run before again, digit for digit,
+with the jitter bench's figures at tt added (152.56 ppm). Code 45 of the trim bench at tt
+miscounted again, as it will in every run of the same deck, and was simulated again at 0.1 fC
+(12:48 to 13:06). The run was longer because of the order in which starts took the slots: a
+start that waits polls every two seconds, so the one that waited longest is not served first
+(mismatch sample 2 waited from 12:03 to 12:46), and the trim bench's two starts at ff_hot began
+17 minutes apart, so its third code, which the search returns only once both have ended, began
+at 57 minutes and ended the run at 68. Packed perfectly on eight cores the 434.9 CPU-minutes would
+still take about 55 minutes. Serving the longest-waiting start first, and putting the trim
+search's starts ahead, are left for the next revision of the benches; ci_time stays listed
+with 68.5 minutes, under the 80 that issue 13 allows after three recorded attempts.
+
+## The jitter bench waited behind the starts and ran out of time
+
+In the CI run of commit 53a36d2 the jitter bench at tt wrote its first deck (the string's
+operating point) at 11:09 and ran it at 11:36, when a core slot came free, and signoff stopped
+the bench at 30 minutes, during its noise run: every ngspice of every bench queued for the same
+eight slots, and the starts of osc and trim, 11 to 25 CPU-minutes each, held them. Its decks
+take 3 to 4 CPU-minutes in all (string 0.03, capacitors 0.06, noise 1.6 to 2.2, delay 0.07 to
+0.09 at ss_cold and ff_hot in the same run). Fix: only the whole-circuit starts take a slot; a
+single short deck (`circuit::simulate`: the string's operating point, the floor sweep and the
+jitter bench's runs) runs at once beside them, one process more for a few minutes at most
+(`tests/circuit.test`, run-4).
+
+## The trim row at ss_cold: a code step of 0.98%
+
+With 2 fF on every node every frequency rose by 0.3% to 0.4%, and in the CI run of commit 53a36d2
+the trim bench at ss_cold (1.8 V, 27 C) read 1.004097 MHz at code 18 and 0.994297 MHz at code
+19: the nearest code lands 0.410% high, over the 0.4% limit, where the runs without the added
+capacitance gave +0.093% at the same code. tt read +0.303% (code 45) and ff_hot -0.151% (code
+86, beside 84 and 85 at +1.043% and +0.443%). The search and the transistor check agree (law
+1.004097 MHz, transistors 1.004097 MHz), so the bench is right: half a step at the ss code is
+0.49%, and a 7-bit linear string can land up to that far from 1 MHz wherever its frequencies
+fall (corners review, R7; "The trim range fell short at ss_cold and ff_hot", above). Not mended
+in this issue: the law's revision (a decoded geometric string) is left for the revision after
+the whole specification is built, and the row stays listed with its figures.
+
 ## The trim range fell short at ss_cold and ff_hot
 
 In the CI run of commit 5a4b497 trim_range_up at ss_cold was 6.83% against 20%. The string's
