@@ -55,7 +55,7 @@ a bypass and a fast-filter span of sixteen clock edges each.
 | trim_dnl (own row) | at most 0.5 LSB | 0.007 | 0.033 | 0.087 | yes |
 | track_lag (own row) | at most 0.1 mV | 0.016 | 0.040 | 0.006 | yes |
 | vo_margin (own row) | at least 50 mV | 71.9 | 96.8 | 38.0 | no |
-| startup_vref_late (own row, outside CI) | at most 80 cycles | | 17 (CI run of commit 156bac5) | | yes |
+| startup_vref_late (own row, outside CI) | at most 80 cycles | | 18 (`signoff sim` of startup_late on commit 9c3a060, 2026-12-27) | | yes |
 | temp_drift (stretch, tt, outside CI) | -1 to 1 % | not run on this session's benches | | | |
 | model, logic, flow rows | | not built | | | no |
 
@@ -130,7 +130,8 @@ cores) is not met, and ci_time stays listed. The levers tried and measured are i
 
 Outside CI: drift (three starts at tt), supply_code0 (two starts at ss_cold) and startup_late
 (one start at ss_cold), with
-`signoff sim crossings/damclk_crossings.toml BENCH --corner C`.
+`signoff sim crossings/damclk_crossings.toml BENCH --corner C`. On commit 9c3a060 startup_late took 13.1
+CPU-minutes alone on this machine; drift and supply_code0 were not run on these benches.
 
 ## Tools
 
