@@ -31,7 +31,6 @@ if {[circuit::sample]} {
         }
     }
     foreach fast_or_slow {0 127} {
-        set level(code_$fast_or_slow) $circuit::vdd
         circuit::prepare code_$fast_or_slow $fast_or_slow [circuit::rc $law $fast_or_slow] \
             [circuit::record $law $fast_or_slow]
         lappend names code_$fast_or_slow
