@@ -374,8 +374,8 @@ apart from the plan's first review above).
        junction charge) was found, and 2 fF on every node let the charge tolerance rise from
        0.1 to 1 fC: about 24% fewer time points a start, every start at tt counted right in a
        ``signoff sim`` run, and a start that still miscounts is simulated again at 0.1 fC. The
-       CI run of commit 9c3a060 took 68.5 minutes and 434.9 CPU-minutes on 8 cores (646 before),
-       over 60 and under 80: ci_time stays listed, with the order in which starts take the
+       CI runs of commits 9c3a060 and 74637cb took 68.5 and 60.4 minutes and 434.9 and 391.7
+       CPU-minutes on 8 cores (646 before), over 60 and under 80: ci_time stays listed, with the order in which starts take the
        slots named as the next lever.
      - The CI run; ``tests/circuit.test`` (RUNS: a start waits while every slot is held, a
        single short deck runs at once;

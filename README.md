@@ -27,12 +27,13 @@ VREF -> filter -+-> vi_ota -> pass device + Rdeg(code) -> trim string R(code) ->
 
 Every figure below is from the schematic with junction areas, estimated wire loads between the
 blocks and 2 fF on every node of the whole-circuit starts (no block is drawn or extracted yet),
-from one run of `.ci/run` on a clean clone of commit 9c3a060 with an empty HOME and `../shared`
-beside it, started on 2026-12-27 at 12:03 (the CI run). It ended after 68.5 minutes on 8 cores
+from one run of `.ci/run` on a clean clone of commit 74637cb with an empty HOME and `../shared`
+beside it, started on 2026-12-27 at 13:31 (the CI run). It ended after 60.4 minutes on 8 cores
 with SIGNOFF OPEN: 12 of the 21 items of the spec check passed, and every item that failed is
 listed in `signoff/pending`. It is not a sign-off, and it is over the 60 minutes that the
-project allows (ci_time in the list). The commit after it changes only `doc/`, this file and
-`signoff/pending`. Jitter figures are estimates from .noise and kT/C terms.
+project allows (ci_time in the list). The commits after it change only this file and
+`signoff/pending`. The CI run of commit 9c3a060 before it (68.5 minutes) gave every figure
+digit for digit the same. Jitter figures are estimates from .noise and kT/C terms.
 
 Every whole-circuit start reads its frequency after the fast-filter span, once two windows of
 two periods ten periods apart agree within 0.025% (run on for up to 50 periods), and must show
@@ -102,7 +103,7 @@ done2 rises, and before EN's last rise in the own start):
 
 ### Run time
 
-The CI run took 68.5 minutes of wall time on 8 cores (AMD EPYC), 68.2 of them in the spec
+The CI run took 60.4 minutes of wall time on 8 cores (AMD EPYC), 60.1 of them in the spec
 check. signoff runs eight bench runs at a time in the order of the rows, and every
 whole-circuit start of every bench first takes one of as many slots as the machine has cores
 (lock files under `build/ngspice-slots` that hold nothing), so at most eight starts run at
@@ -112,19 +113,19 @@ bench's runs wrote to their `NAME.cpu` files. Nothing else ran beside it.
 
 | bench | starts a corner | CPU minutes in all |
 |---|---|---|
-| osc | 5 at each corner (70.4, 71.1 and 74.6 CPU-minutes with the string and floor decks), and 1 in each of 8 mismatch samples at tt (11.5 to 13.9 a start, 99.4 in all with their string and floor decks) | 315.5 |
-| trim | 2 at each corner, a third at ff_hot (code 86) and code 45 again at tt at the strict charge tolerance (46.7, 26.8 and 39.0) | 112.5 |
-| jitter | block runs | 6.9 |
+| osc | 5 at each corner (69.2, 62.3 and 62.1 CPU-minutes with the string and floor decks), and 1 in each of 8 mismatch samples at tt (12.0 to 13.4 a start, 102.4 in all with their string and floor decks) | 296.0 |
+| trim | 2 at each corner, a third at ff_hot (code 86) and code 45 again at tt at the strict charge tolerance (35.9, 21.6 and 31.1) | 88.5 |
+| jitter | block runs | 7.2 |
 | vi, integ, track | decks that signoff runs itself, so no CPU time is written; from their files' times they took about 1 to 10 minutes of wall time each | |
 | faults | the trim_segment_swap patch and the vi bench | 5 s of wall time |
 
-That is 434.9 CPU-minutes in the command benches, against 646 in the CI run of commit 1349c8f
-on the same machine: a whole-circuit start cost 11.5 to 13.9 CPU-minutes (the mismatch samples)
+That is 391.7 CPU-minutes in the command benches, against 646 in the CI run of commit 1349c8f
+on the same machine: a whole-circuit start cost 12.0 to 13.4 CPU-minutes (the mismatch samples)
 where it cost 19 to 27. The time points a start fell by about a quarter at 1 fC with 2 fF on
 every node (runs a and b side by side, `doc/failures.md`); the rest of the difference is this
-machine's speed, which varies through the day, and the two cannot be told apart across runs. The tail of the run was the trim bench's third start at
-ff_hot, which began at 57 minutes because its first two starts took their slots 17 minutes
-apart. The budget of issue 13 (250 CPU-minutes where commit 82b4c85 took 570, 60 minutes on 8
+machine's speed, which varies through the day, and the two cannot be told apart across runs. The CI run of commit 9c3a060, with the same benches, took 68.5 minutes and 434.9
+CPU-minutes: its tail was the trim bench's third start at ff_hot, which began at 57 minutes
+because its first two starts took their slots 17 minutes apart. The budget of issue 13 (250 CPU-minutes where commit 82b4c85 took 570, 60 minutes on 8
 cores) is not met, and ci_time stays listed. The levers tried and measured are in
 `doc/failures.md`, "The sign-off run is longer than 60 minutes".
 

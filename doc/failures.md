@@ -511,6 +511,11 @@ still take about 55 minutes. Serving the longest-waiting start first, and puttin
 search's starts ahead, are left for the next revision of the benches; ci_time stays listed
 with 68.5 minutes, under the 80 that issue 13 allows after three recorded attempts.
 
+A last CI run, of commit 74637cb (the same benches; one unused variable less in osc), took 60.4
+minutes and 391.7 CPU-minutes with every figure the same again: the order in which the starts
+took the slots was kinder. The run's time swings by some 8 minutes with that order alone, and
+ci_time stays listed with 60.4 minutes.
+
 ## The jitter bench waited behind the starts and ran out of time
 
 In the CI run of commit 53a36d2 the jitter bench at tt wrote its first deck (the string's
