@@ -3,15 +3,17 @@
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/damclk_*.tcl))
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 CROSSINGS := ss_cold_high_supply ff_hot_low_supply ff_hot_passives_high ss_cold_passives_low ss_hot ff_cold
 BLOCK_BENCHES := cmp integ vi track
 
-.PHONY: all netlist test unit signoff crossings clean
+.PHONY: all netlist layout test unit signoff crossings plots clean
 
-all: netlist
+all: netlist layout
 	signoff sim signoff/damclk.toml osc --corner tt --samples 0
 
 netlist: $(NETLISTS)
@@ -23,13 +25,34 @@ build/netlist/%.spice: xschem/%.sch
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o $(abspath $(@D)) $< > $@.log 2>&1
 	@test -s $@ || { cat $@.log; echo "xschem wrote no netlist for $<"; exit 1; }
 
+# each drawn block is a Magic script that writes its GDS into the folder it runs in
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p $(@D) && rm -f $@
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) < /dev/null > $*.log 2>&1
+	@test -s $@ || { cat $(@D)/$*.log; echo "magic wrote no GDS for $<"; exit 1; }
+
 unit:
 	tclsh tests/all.tcl
 
-# the open items are printed first, because SIGNOFF OPEN passes only while they are listed
-signoff: netlist
+# The open items are printed first, because SIGNOFF OPEN passes only while they are listed.
+# The drawn blocks' runs are short and go beside the whole circuit's, which prints as it runs;
+# their logs follow it.
+BLOCK_CONFIGS := $(filter-out signoff/damclk.toml,$(CONFIGS))
+
+signoff: netlist layout
 	@echo "open items (signoff/pending):"; cat signoff/pending
-	@for c in $(CONFIGS); do signoff run $$c || exit 1; done
+	@mkdir -p build/logs
+	@for c in $(BLOCK_CONFIGS); do \
+	  name=$$(basename $$c .toml); \
+	  { signoff run $$c > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status; } & \
+	done; \
+	signoff run signoff/damclk.toml; status=$$?; wait; \
+	for c in $(BLOCK_CONFIGS); do \
+	  name=$$(basename $$c .toml); cat build/logs/$$name.log; \
+	  [ "$$(cat build/logs/$$name.status 2>/dev/null)" = 0 ] || status=1; \
+	done; exit $$status
 
 test: netlist unit signoff
 
@@ -46,3 +69,8 @@ crossings: netlist
 
 clean:
 	rm -rf build spec
+
+# the layout pictures of the datasheet, committed with this rule and layout/plot.py
+plots: layout
+	@for gds in $(LAYOUTS); do \
+	  $(PYTHON_EXE) layout/plot.py $$gds doc/$$(basename $$gds .gds)_layout.png || exit 1; done

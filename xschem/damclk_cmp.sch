@@ -245,14 +245,14 @@ C {lab_pin.sym} 1600 420 0 1 {name=l65 sig_type=std_logic lab=VSS}
 N 1600 210 1760 210 {lab=stage1}
 N 1760 210 1840 210 {lab=stage1}
 C {lab_wire.sym} 1700 210 0 0 {name=l66 sig_type=std_logic lab=stage1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1760 290 0 0 {name=CBAND model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
-T {sets the band: td near 140 ns at ss_cold} 1700 350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1760 290 0 0 {name=CBAND model=cap_mim_m3_1 W=11.5 L=11.5 MF=1 spiceprefix=X}
+T {sets the band: td near 140 ns at ss_cold with the drawn stage1 wiring} 1700 350 0 0 0.2 0.2 {}
 N 1760 210 1760 260 {lab=stage1}
 C {lab_pin.sym} 1760 320 0 0 {name=l67 sig_type=std_logic lab=VSS}
 T {GAIN STAGE} 1800 -180 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1860 150 0 0 {name=MIP L=8 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {long pfet: low trip, little crowbar} 1800 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1860 270 0 0 {name=MIN L=0.5 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} 1860 150 0 0 {name=MIP L=4 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {MIP and MIN both twice the strength that the schematic alone needed: same low trip, and the drawn gain node rises fast after each reset, so the Schmitt stage conducts only briefly} 1800 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1860 270 0 0 {name=MIN L=0.5 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 N 1840 150 1840 210 {lab=stage1}
 N 1840 210 1840 270 {lab=stage1}
 N 1880 180 1880 210 {lab=gain}
@@ -356,42 +356,14 @@ T {stage1 to VSS} -380 1550 0 0 0.2 0.2 {}
 C {lab_pin.sym} -420 1470 0 1 {name=l107 sig_type=std_logic lab=stage1}
 C {lab_pin.sym} -420 1530 0 1 {name=l108 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -420 1500 0 1 {name=l109 sig_type=std_logic lab=VSS}
-T {WIRE LOADS} 240 1250 0 0 0.4 0.4 {}
-C {capa.sym} 280 1400 0 0 {name=CW1 m=1 value=2f}
-C {lab_pin.sym} 280 1370 0 0 {name=l110 sig_type=std_logic lab=nbias}
-C {capa.sym} 400 1400 0 0 {name=CW2 m=1 value=2f}
-C {lab_pin.sym} 400 1370 0 0 {name=l111 sig_type=std_logic lab=pbias}
-C {capa.sym} 520 1400 0 0 {name=CW3 m=1 value=2f}
-C {lab_pin.sym} 520 1370 0 0 {name=l112 sig_type=std_logic lab=tailg}
-C {capa.sym} 640 1400 0 0 {name=CW4 m=1 value=2f}
-C {lab_pin.sym} 640 1370 0 0 {name=l113 sig_type=std_logic lab=tail}
-C {capa.sym} 760 1400 0 0 {name=CW5 m=1 value=2f}
-C {lab_pin.sym} 760 1370 0 0 {name=l114 sig_type=std_logic lab=mirror}
-C {capa.sym} 880 1400 0 0 {name=CW6 m=1 value=2f}
-C {lab_pin.sym} 880 1370 0 0 {name=l115 sig_type=std_logic lab=stage1}
-C {capa.sym} 1000 1400 0 0 {name=CW7 m=1 value=2f}
-C {lab_pin.sym} 1000 1370 0 0 {name=l116 sig_type=std_logic lab=gain}
-C {capa.sym} 1120 1400 0 0 {name=CW8 m=1 value=2f}
-C {lab_pin.sym} 1120 1370 0 0 {name=l117 sig_type=std_logic lab=sn}
-C {capa.sym} 1240 1400 0 0 {name=CW9 m=1 value=2f}
-C {lab_pin.sym} 1240 1370 0 0 {name=l118 sig_type=std_logic lab=enb}
-N 280 1430 400 1430 {lab=VSS}
-N 400 1430 520 1430 {lab=VSS}
-N 520 1430 640 1430 {lab=VSS}
-N 640 1430 760 1430 {lab=VSS}
-N 760 1430 880 1430 {lab=VSS}
-N 880 1430 1000 1430 {lab=VSS}
-N 1000 1430 1120 1430 {lab=VSS}
-N 1120 1430 1240 1430 {lab=VSS}
-C {lab_pin.sym} 280 1430 0 0 {name=l119 sig_type=std_logic lab=VSS}
 T {READY} 1400 1250 0 0 0.4 0.4 {}
 T {RDY rises once the tail carries about half its current, and the phase logic waits for it, so the first ramp never runs past a comparator that is still slewing its bias.} 1400 1280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 1400 0 0 {name=MRDP L=8 W=2 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1500 1400 0 0 {name=MRDP L=8 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {two tail units} 1560 1340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 1520 0 0 {name=MRDN L=4 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {one tail unit} 1560 1340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 1520 0 0 {name=MRDN L=8 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {one IB unit} 1440 1570 0 0 0.2 0.2 {}
+T {half an IB unit, so RDY keeps its threshold for half the static current} 1440 1570 0 0 0.2 0.2 {}
 N 1520 1430 1520 1460 {lab=rdyn}
 N 1520 1460 1520 1490 {lab=rdyn}
 C {lab_pin.sym} 1520 1370 0 1 {name=l120 sig_type=std_logic lab=VDD}

@@ -10,7 +10,6 @@ C {ipin.sym} -640 -640 0 0 {name=p3 lab=INP}
 C {ipin.sym} -640 -610 0 0 {name=p4 lab=INN}
 C {opin.sym} -640 -580 0 0 {name=p5 lab=OUT}
 C {ipin.sym} -640 -550 0 0 {name=p6 lab=IB}
-T {CW1 to CW8 are estimated wire loads.} -660 -500 0 0 0.2 0.2 {}
 N -320 -580 -280 -580 {lab=VDD}
 N -280 -580 -120 -580 {lab=VDD}
 N -120 -580 260 -580 {lab=VDD}
@@ -283,20 +282,3 @@ N -320 -150 -320 -210 {lab=vcn}
 N -320 -210 -280 -210 {lab=vcn}
 N -280 -400 -360 -400 {lab=vcn}
 C {lab_pin.sym} -360 -400 0 0 {name=l58 lab=vcn}
-C {capa.sym} 860 -390 0 0 {name=CW1 m=1 value=2f}
-C {lab_pin.sym} 860 -360 0 1 {name=l59 lab=VSS}
-C {capa.sym} 560 -240 0 0 {name=CW2 m=1 value=2f}
-C {lab_pin.sym} 560 -210 0 1 {name=l60 lab=VSS}
-C {capa.sym} 1020 -210 0 0 {name=CW3 m=1 value=2f}
-C {lab_pin.sym} 1020 -180 0 1 {name=l61 lab=VSS}
-C {capa.sym} 580 10 2 0 {name=CW4 m=1 value=2f}
-C {lab_pin.sym} 580 -20 0 0 {name=l62 lab=VSS}
-C {capa.sym} 620 110 0 0 {name=CW5 m=1 value=2f}
-C {lab_pin.sym} 620 140 0 1 {name=l63 lab=VSS}
-C {capa.sym} 1260 -350 0 0 {name=CW6 m=1 value=2f}
-N 1340 -380 1260 -380 {lab=mir}
-C {lab_pin.sym} 1260 -320 0 0 {name=l64 lab=VSS}
-C {capa.sym} -360 -370 0 0 {name=CW7 m=1 value=2f}
-C {lab_pin.sym} -360 -340 0 0 {name=l65 lab=VSS}
-C {capa.sym} 120 -420 0 0 {name=CW8 m=1 value=2f}
-C {lab_pin.sym} 120 -390 0 1 {name=l66 lab=VSS}

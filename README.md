@@ -139,6 +139,9 @@ CPU-minutes alone on this machine; drift and supply_code0 were not run on these 
 - xschem (netlists are written from the schematics in batch mode)
 - ngspice 45, with the sky130A kit under `$PDK_ROOT`
 - tclsh (benches, measurement code and its tests)
+- Magic (the layout scripts, and through `signoff` the DRC, the extraction and LVS with
+  netgen), KLayout (the kit's DRC deck through `signoff`; its Python module draws the layout
+  pictures)
 - `signoff`, the sign-off command. Only its last line SIGNOFF PASS is a sign-off; SIGNOFF OPEN
   means that everything that failed is listed in `signoff/pending`.
 
@@ -148,9 +151,10 @@ CPU-minutes alone on this machine; drift and supply_code0 were not run on these 
 |---|---|
 | `xschem/` | leaf blocks: `damclk_vi_ota`, `damclk_vi_mirror`, `damclk_trim_res`, `damclk_ramp`, `damclk_cmp`, `damclk_integ_ota`, `damclk_integ` |
 | `spice/` | `damclk_phase` (sky130_fd_sc_hd cells) and the top cell `damclk` |
+| `layout/` | the Magic scripts of the drawn blocks, `damclk_cmp` and `damclk_integ_ota`, and `plot.py`, which draws their pictures in `doc/` (`make plots`) |
 | `benches/` | the benches of the table above, `drift` and `supply_code0` for the runs outside CI, and the fixture that drives the macro |
 | `tcl/` | edge, period, run-on and jitter-line measurement, the trim search, and the whole-circuit start and output-floor decks that the benches call |
 | `tests/` | tests of the measurement code, and the planted faults |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `signoff/` | the sign-off configurations (the macro, and each drawn block alone), the locked limits and the pending list |
 | `crossings/` | the configuration for the runs outside CI: the corner crossings and the drift |
-| `doc/` | the design review table, the design failures met while building, and the crossing runs |
+| `doc/` | the design review table, the design failures met while building, the crossing runs and the layout pictures |

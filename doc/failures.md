@@ -723,3 +723,69 @@ bench's plain start at code 44 agree within 0.006% (1.007276 and 1.007332 MHz). 
 than ten periods is left after the span at ss_cold, most likely the waiting part of Cint
 (T2). The supply shift there (-0.136%) compares the own start with plain starts at 1.8 V and
 1.98 V, so it includes this difference. Not mended yet.
+
+## The drawn comparator was slower than its schematic
+
+The first cut of `layout/damclk_cmp.tcl` passed DRC and LVS, but its extraction missed the
+comparator's own row, cmp_delay (at most 150 ns), in the `signoff run` of
+`signoff/damclk_cmp.toml` of 2026-12-27, 15:54:
+
+| | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| schematic, 14 um band capacitor (`signoff sim --schematic`, 16:00) | 132.8 ns | 133.1 ns | 126.5 ns |
+| extracted, 14 um | 155.3 ns | 164.5 ns | 143.4 ns |
+| extracted, 12.7 um (`signoff run`, 16:08) | 143.3 ns | 150.4 ns | 133.2 ns |
+| extracted, 11.5 um (`signoff sim` at ss_cold, 16:10) | | 138.4 ns | |
+
+Cause: the drawn stage1 node carries about 69 fF of wiring on top of the 403 fF band
+capacitor. The largest parts are 27 fF to VSS and 17 fF to the tail, from the metal 3 tracks
+that take every net along the channel between the two device rows to the ports at the left
+edge. The delay grows with about the square root of the node's capacitance, because the
+ramp's overdrive, and with it the pair's unbalanced current, rises linearly after the
+crossing. Trimming the capacitor by the wiring alone (12.7 um) was not enough.
+
+Fix: the band capacitor is 11.5 um square (265 fF) in the schematic and in the layout script,
+so that the drawn node has about the schematic's old delay again (td near 140 ns at ss_cold).
+The wiring is now the part of the band capacitance that the schematic no longer holds, so the
+schematic alone reads fast.
+
+## The drawn comparator raised the supply current
+
+With both blocks extracted, the osc bench at tt (`signoff sim`, 2026-12-27 16:08, band
+capacitor 12.7 um) read 20.54 uA against the limit of 20 uA. The schematic had drawn 19.81 uA
+in the CI run of commit 74637cb. The cmp bench put the difference in the comparator: 4.74 uA
+extracted against 4.59 uA with the extracted capacitors taken out, over four edges in 4 us,
+while the macro makes two comparator edges every microsecond.
+
+Cause: the gain node (the inverter's output) rises through the long XMIP pfet after each
+reset, and the Schmitt stage that it drives conducts from rail to rail while it does. The drawn
+node carries 20 to 22 fF of wiring, about as much again as the Schmitt gates, so it rose at
+half the speed. Runs of the cmp bench at tt with the extracted capacitors of one group of nets
+removed (ngspice on the bench deck, 2026-12-27) gave:
+
+| extracted capacitors left out | idd_ua | delay_ns |
+|---|---|---|
+| none | 4.703 | 131.0 |
+| gain | 4.601 | 124.4 |
+| sn, sx, sy | 4.645 | 128.0 |
+| gain, sn, sx, sy | 4.588 | 122.9 |
+| all | 4.594 | |
+
+Attempts:
+
+1. The ports were moved from the block's left edge to the start of their own tracks. OUT fell
+   from 52.8 to 5.6 fF, INP and INN from about 70 to 13 fF. The osc bench at tt read 20.32 uA
+   (16:23, band capacitor 11.5 um).
+2. The channel's tracks were put in the order of each net's drops into the two rows, so that
+   nets of one row (sx, sy) keep short drops. The block's wiring fell from 2040 to 1677 fF and
+   the cmp bench read 4.703 uA instead of 4.742 uA.
+3. XMIP 2 um long instead of 8 um. The cmp bench read 4.627 uA at tt and 4.460 uA at
+   ss_cold (4.703 and 4.535 at 8 um), but the stronger pull-up raised the inverter's trip, so
+   at ff_hot the pair's output drain came within 2 Vdsat of the tail (vds_margin_mv -18.6
+   against +41.6) and the offset moved to 6.5 mV (`signoff run` of `signoff/damclk_cmp.toml`,
+   16:48). Taken back.
+4. XMIP 4 um long and XMIN twice as wide (8 um), so that the trip stays where it was while the
+   gain node rises twice as fast, and the RDY branch at half its current (one tail unit
+   against half an IB unit, the same threshold). On the bench deck with the extraction of
+   attempt 2 this read 4.551 uA at tt against 4.703, with vds_margin_mv 43.7 at ff_hot and the
+   delay 5.6 ns shorter.
