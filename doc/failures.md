@@ -516,6 +516,15 @@ minutes and 391.7 CPU-minutes with every figure the same again: the order in whi
 took the slots was kinder. The run's time swings by some 8 minutes with that order alone, and
 ci_time stays listed with 60.4 minutes.
 
+With the comparator and the integrator OTA extracted, the CI run of commit 5c3ca50 (2026-12-27,
+17:11, a later session's machine) took 41.5 minutes and 265.2 CPU-minutes (osc 201.9, trim
+56.9, jitter 6.4). A mismatch sample's start took 7.9 to 8.8 CPU-minutes there, against 12.0 to
+13.4 in the run of commit 74637cb, so most of the difference is the machine. The code 45 check
+at tt did not miscount this time. Side by side on one machine, the osc bench at tt took 39.8
+CPU-minutes with every block from its schematic (commit 961d8a0) and 44.8 with the two blocks
+extracted, with 0.2% to 0.5% more time points a start. The plan's 250 CPU-minutes are still
+missed, and ci_time stays listed for that alone.
+
 ## The jitter bench waited behind the starts and ran out of time
 
 In the CI run of commit 53a36d2 the jitter bench at tt wrote its first deck (the string's
