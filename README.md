@@ -155,7 +155,11 @@ time that each bench's runs wrote to their `NAME.cpu` files. Nothing else ran be
 | vi, integ, track, cmp, the drawn blocks' integ | decks that signoff runs itself, so no CPU time is written; the cmp configuration's spec check took 4.6 minutes and its fault 2.5, the OTA's 4 s | |
 | faults | trim_segment_swap (the vi bench, 4 s) and cmp_degeneration_short (the cmp bench at three corners, 153 s) | |
 
-That is 265.2 CPU-minutes in the command benches. The CI run of commit 74637cb, before the
+That is 265.2 CPU-minutes in the command benches. A second CI run, of commit 433b6b5 (this
+file, `doc/` and `signoff/pending` only, started at 18:17), gave every figure again digit for
+digit in 49.0 minutes and 287.1 CPU-minutes (osc 217.8, trim 62.7, jitter 6.6): its trim
+bench's third start at ff_hot began only at 40 minutes, and the run's length swings by several
+minutes with the order in which the starts take the slots. The CI run of commit 74637cb, before the
 blocks were drawn, took 391.7 CPU-minutes and 60.4 minutes in an earlier session, on a machine
 where a mismatch sample's start took 12.0 to 13.4 CPU-minutes against 7.9 to 8.8 here; the
 two runs were not made on one machine and cannot be compared. Side by side on this machine (`signoff sim` of osc at tt on commit 961d8a0,
