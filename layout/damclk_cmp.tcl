@@ -54,16 +54,21 @@ proc device {name type args} {
     save $name
 }
 
-# Gate vias are left out and drawn in the top cell, so that only the pad that faces the channel
-# carries metal and the far pad leaves room for the source and drain jogs.
-proc mos_cell {model w l nf} {
-    set name [string map {. p} "damclk_cmp_${model}_${w}_${l}_${nf}"]
+# one cell for each size, drawn when first placed
+proc cell {name type args} {
     if {![info exists ::cells($name)]} {
-        device $name sky130_fd_pr__$model w $w l $l nf $nf guard 0 viagate 0 topc 1 botc 1
+        device $name $type {*}$args
         load damclk_cmp
         set ::cells($name) 1
     }
     return $name
+}
+
+# Gate vias are left out and drawn in the top cell, so that only the pad that faces the channel
+# carries metal and the far pad leaves room for the source and drain jogs.
+proc mos_cell {model w l nf} {
+    set name [string map {. p} "damclk_cmp_${model}_${w}_${l}_${nf}"]
+    return [cell $name sky130_fd_pr__$model w $w l $l nf $nf guard 0 viagate 0 topc 1 botc 1]
 }
 
 set band 11.5  ;# band capacitor side, less the stage1 wiring
@@ -307,16 +312,11 @@ tap psd psc $x0 [expr {$cursor(N) - 1.0}] [expr {[row_y N 16] - 9.1}]
 
 # Degeneration resistors side by side, each bottom end jogged out to its own VSS drop
 foreach {net length} {deg1 40 deg2 40} {
-    set cell damclk_cmp_rdeg_$length
-    if {![info exists ::cells($cell)]} {
-        device $cell sky130_fd_pr__res_high_po_0p35 l $length guard 0
-        load damclk_cmp
-        set ::cells($cell) 1
-    }
+    set resistor [cell damclk_cmp_rdeg_$length sky130_fd_pr__res_high_po_0p35 l $length guard 0]
     set rx [expr {[advance N 2.0] + 0.7}]
     set ry [expr {-1.6 - $length/2.0 - 2.3}]
     set end [expr {$length/2.0 + 1.0}]
-    place $cell $rx $ry
+    place $resistor $rx $ry
     drop N $net $rx [expr {$ry + $end}]
     rect m1 [expr {$rx - 0.125}] [expr {$ry - $end - 0.15}] [expr {$rx + 1.0}] [expr {$ry - $end + 0.15}]
     drop N VSS [expr {$rx + 1.0}] [expr {$ry - $end}]

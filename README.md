@@ -34,8 +34,10 @@ a clean clone of commit 5c3ca50 with an empty HOME and `../shared` beside it, st
 2026-12-27 at 17:11 (the CI run). It ended after 41.5 minutes on 8 cores with SIGNOFF OPEN for
 the macro (12 of the 21 items of its spec check passed, and every item that failed is listed in
 `signoff/pending`) and SIGNOFF PASS for each drawn block. It is not a sign-off. The commits
-after it change only this file, `doc/` and `signoff/pending`. Jitter figures are estimates from
-.noise and kT/C terms.
+after it change this file, `doc/` and `signoff/pending`, and give the comparator's layout script
+one procedure for its cached cells, which writes the same GDS (an XOR of every layer in KLayout
+found no difference) and moves the context of the layout fault's patch. Jitter figures are
+estimates from .noise and kT/C terms.
 
 Every whole-circuit start reads its frequency after the fast-filter span, once two windows of
 two periods ten periods apart agree within 0.025% (run on for up to 50 periods), and must show
@@ -88,7 +90,7 @@ period, are drawn. Each is a short Magic script in `layout/` that places the kit
 generators and the kit's standard cells and wires them by hand; `make layout` writes their GDS
 into `build/layout`. The other blocks and the top cell are not drawn yet.
 
-| block | size | input pair | wiring (extracted) |
+| block | size | input pair | wiring, from the CI run's extraction |
 |---|---|---|---|
 | `damclk_cmp` | 515.0 x 83.8 um | one row of 18 fingers, W 10 um, L 0.5 um: dummy, A A B B B B A A A A B B B B A A, dummy (A on INP), two fingers sharing each drain | 1644 fF |
 | `damclk_integ_ota` | 46.2 x 59.4 um | two rows of W 10 um, L 4 um fingers, 2A 1A 1A 2A and 2B 1B 1B 2B, a dummy at each end of each row; the recycled loads in a column mirrored about its centre, with dummies | 404 fF |
