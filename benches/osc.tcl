@@ -11,7 +11,8 @@ set floor [circuit::vo_floor $code]
 set record [circuit::record $law $code]
 
 # STARTS
-# EN rises for good at 3 us, after a pulse during the supply ramp; start-up counts from there.
+# EN rises for good at 3 us, after a pulse during the supply ramp. Start-up counts periods from
+# the first CLK edge after it, so the wait for the comparator's RDY is not included.
 set enable 3e-6
 set level(own) $circuit::vdd
 if {[circuit::sample]} {
