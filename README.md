@@ -174,8 +174,17 @@ two runs were not made on one machine and cannot be compared. Side by side on th
 every block from its schematic, and on commit 5c3ca50, started together at 18:00 with ten
 starts on eight cores), the five starts took 39.8 and 44.8 CPU-minutes: the extraction costs
 about 13% more CPU a start with 0.2% to 0.5% more time points, and both gave the CI runs'
-figures digit for digit. The plan's budget
-of 250 CPU-minutes is not met, and ci_time stays listed. The levers tried and measured are in
+figures digit for digit.
+
+The CI run of commit 196f138 (this file and a comment in the osc bench only), started on
+2026-12-28 at 04:25 on another machine with 8 cores (AMD EPYC), gave every figure of the CI run
+digit for digit, but took 83.9 minutes, over the 60 minutes of the rule, with 83.7 of them in the
+macro's spec check. Its command benches took 561.6 CPU-minutes: osc 442.6 (115.2, 88.5 and 87.6
+at the three corners, and 16.0 to 22.7 a mismatch sample, 151.3 in all), trim 109.9 (32.6, 29.8
+and 47.5) and jitter 9.1. The cmp configuration's spec check took 6.2 minutes and its fault 4.1.
+A mismatch sample there took about twice the CPU time that it took on the machine of the CI
+run, so these decks run about twice as slowly there, and the two machines cannot be compared.
+The plan's budget of 250 CPU-minutes is not met, and ci_time stays listed. The levers tried and measured are in
 `doc/failures.md`, "The sign-off run is longer than 60 minutes".
 
 Outside CI: drift (three starts at tt), supply_code0 (two starts at ss_cold) and startup_late
