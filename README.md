@@ -73,21 +73,21 @@ a bypass and a fast-filter span of sixteen clock edges each.
 A blank cell is a row that the specification or the project sets at fewer corners. The block
 rows' figures at each corner are read from the CI run's `values.csv`. The trim rows run at 1.8 V
 and 27 C at each corner's process. startup_cycles counts clock periods from the first CLK edge
-after EN, so the wait for the comparator's RDY is not included. The VO floor that osc finds
-from its own sweep of the integrator OTA is 0.383 V at tt, 0.342 V at ss_cold and 0.431 V at ff_hot. Against the CI run
-of commit 74637cb, which simulated every block from its schematic, the frequency at tt moved
-from 1.010782 to 1.010578 MHz, the supply current from 19.81 to 19.978 uA, the jitter estimate
-at tt from 152.6 to 150.7 ppm and the VO margin at ff_hot from 38.0 to 46.7 mV, because the
-drawn comparator is a little faster than its old schematic. At ss_cold the trim's nearest code
-lands 0.409% high, because a step of the linear string is 0.98% there (`doc/failures.md`, "The
-trim row at ss_cold: a code step of 0.98%"). The supply-current row is judged at tt without
-mismatch only, with 50 fF on CLK and 2 fF on every node, and its margin is 0.02 uA, so the CLK
+after EN, so the wait for the comparator's RDY is not included. The VO floor that osc finds from
+its own sweep of the integrator OTA is 0.383 V at tt, 0.342 V at ss_cold and 0.431 V at ff_hot.
+Against the CI run of commit 74637cb, which simulated every block from its schematic, the
+frequency at tt moved from 1.010782 to 1.010578 MHz, the supply current from 19.81 to 19.978 uA,
+the jitter estimate at tt from 152.6 to 150.7 ppm and the VO margin at ff_hot from 38.0 to
+46.7 mV, because the drawn comparator is a little faster than its old schematic. At ss_cold the
+trim's nearest code lands 0.409% high, because a step of the linear string is 0.98% there
+(`doc/failures.md`, "The trim row at ss_cold: a code step of 0.98%"). The supply-current row is
+judged at tt without mismatch only, with 50 fF on CLK, and its margin is 0.02 uA, so the CLK
 load is part of the figure (`doc/failures.md`, "The drawn comparator raised the supply
-current"). The comparator's input noise at 1 MHz is 28.0, 24.1 and 33.2 nV/rtHz at tt,
-ss_cold and ff_hot, above the plan's 25 nV/rtHz at two corners; it is no row of the
-specification, and it enters the jitter estimate's comparator line. Rows not met or not built
-are listed, with their reasons, in `signoff/pending`, and the design failures met on the way
-are in `doc/failures.md`. The crossing runs are in `doc/crossings.md`.
+current"). The comparator's input noise at 1 MHz is 28.0, 24.1 and 33.2 nV/rtHz at tt, ss_cold
+and ff_hot, above the plan's 25 nV/rtHz at two corners; it is no row of the specification, and
+it enters the jitter estimate's comparator line. Rows not met or not built are listed, with
+their reasons, in `signoff/pending`, and the design failures met on the way are in
+`doc/failures.md`. The crossing runs are in `doc/crossings.md`.
 
 ## Layout
 
@@ -184,8 +184,8 @@ at the three corners, and 16.0 to 22.7 a mismatch sample, 151.3 in all), trim 10
 and 47.5) and jitter 9.1. The cmp configuration's spec check took 6.2 minutes and its fault 4.1.
 A mismatch sample there took about twice the CPU time that it took on the machine of the CI
 run, so these decks run about twice as slowly there, and the two machines cannot be compared.
-The plan's budget of 250 CPU-minutes is not met, and ci_time stays listed. The levers tried and measured are in
-`doc/failures.md`, "The sign-off run is longer than 60 minutes".
+The plan's budget of 250 CPU-minutes is not met, and ci_time stays listed. The levers tried and
+measured are in `doc/failures.md`, "The sign-off run is longer than 60 minutes".
 
 Outside CI: drift (three starts at tt), supply_code0 (two starts at ss_cold) and startup_late
 (one start at ss_cold), with `signoff sim crossings/damclk_crossings.toml BENCH --corner C`.
